@@ -1,0 +1,44 @@
+# euryldo: netlists, the load step at tt, and the whole sign-off
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := euryldo_bias euryldo_ea euryldo_buf euryldo_fda euryldo_pass euryldo_div
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: all netlists schematics check-schematics test test-measure review clean
+
+all: netlists
+	signoff sim signoff/euryldo.toml load_step --corner tt | grep -E 'undershoot_mv'
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on some failures, so the netlist itself is checked
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no netlist for $*, see build/netlist/$*.log"; exit 1; }
+
+schematics:
+	$(PYTHON) xschem/make_cells.py
+
+check-schematics:
+	@rm -rf build/schematics && mkdir -p build/schematics
+	@cp xschem/make_cells.py build/schematics/
+	$(PYTHON) build/schematics/make_cells.py
+	@for c in $(CELLS); do cmp -s build/schematics/$$c.sch xschem/$$c.sch \
+	  || { echo "xschem/$$c.sch differs from make_cells.py's output"; exit 1; }; done
+
+test-measure:
+	$(PYTHON) tests/measure.py
+
+test: check-schematics netlists test-measure
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+# Design-review runs on edited copies of the netlists (doc/design_review.rst)
+review: netlists
+	sh review/run.sh
+
+clean:
+	rm -rf build
