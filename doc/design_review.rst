@@ -111,7 +111,7 @@ Second review
    * - 3
      - A PMOS follower with its well at VIN cannot take the gate to 0.70 V at ss_cold.
      - serious
-     - lvt follower and lvt shunt, each follower in its own well; array 10 mm at L = 0.18 um.
+     - lvt follower in its own well and an lvt NMOS shunt; array 10 mm at L = 0.18 um.
      - Held: with the plan's 2 mm the array gives 1.6 mA at a 0.70 V gate at ss_cold (sizing run, not kept). Now ``function`` is 35.6 mV at ss_cold; the gate floor is 0.62 V, and ``vout_mismatch_1v7_20ma`` at ss_cold stays pending.
    * - 4
      - A fast supply ramp can start the reference through stray capacitance and hide a dead start-up branch.
