@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists schematics check-schematics test test-measure review clean
+.PHONY: all netlists test test-measure review clean
 
 all: netlists
 	signoff sim signoff/euryldo.toml load_step --corner tt | grep -E 'undershoot_mv'
@@ -20,20 +20,10 @@ build/netlist/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no netlist for $*, see build/netlist/$*.log"; exit 1; }
 
-schematics:
-	$(PYTHON) xschem/make_cells.py
-
-check-schematics:
-	@rm -rf build/schematics && mkdir -p build/schematics
-	@cp xschem/make_cells.py build/schematics/
-	$(PYTHON) build/schematics/make_cells.py
-	@for c in $(CELLS); do cmp -s build/schematics/$$c.sch xschem/$$c.sch \
-	  || { echo "xschem/$$c.sch differs from make_cells.py's output"; exit 1; }; done
-
 test-measure:
 	$(PYTHON) tests/measure.py
 
-test: check-schematics netlists test-measure
+test: netlists test-measure
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 # Design-review runs on edited copies of the netlists (doc/design_review.rst)

@@ -3,7 +3,7 @@
 vsup vin 0 {vdd}
 vout vout 0 1.4
 vsense sense 0 1.4
-xpass vin vin vout sense sense euryldo_pass
+xpass vin vin vout sense euryldo_pass
 .control
 op
 let leak = 1e6*i(vout)

@@ -20,6 +20,10 @@ sed -i '/^XC1 VOUT S /d' "$out/cf_open/euryldo_fda.spice"
 variant cff_removed
 sed -i '/^XC1 VOUT FB /d' "$out/cff_removed/euryldo_div.spice"
 
+# the array's Miller capacitor removed
+variant cm_removed
+sed -i '/^XC2 GATE VOUT /d' "$out/cm_removed/euryldo_pass.spice"
+
 sim() {
   echo "== $*"
   signoff sim review/review.toml "$@" 2>&1 | grep -v '^Not a sign-off'
@@ -29,5 +33,6 @@ sim load_step psrr --corner tt --out "$out/run_base"
 sim load_step psrr --corner tt -D netlist="$out/cf_open" --out "$out/run_cf_open"
 sim stability --corner tt --at iload=0.02 --out "$out/run_stab_base"
 sim stability --corner tt --at iload=0.02 -D netlist="$out/cff_removed" --out "$out/run_cff_removed"
+sim stability --corner tt --at iload=0.02 -D netlist="$out/cm_removed" --out "$out/run_cm_removed"
 sim array_leak --corner ff_hot --out "$out/run_leak"
-sim fda_rest --corner tt,ff_hot --schematic --out "$out/run_fda"
+sim fda_step --corner tt,ff_hot --out "$out/run_fda"

@@ -2,13 +2,14 @@
 * Leaf cells are the xschem netlists of xschem/euryldo_*.sch.
 
 * The core brings FB and GATE out on both sides, so the stability bench can
-* break the loop there; euryldo joins them.
+* break the loop there; euryldo joins them. The FDA works on the buffer's side
+* of the gate.
 .subckt euryldo_core VIN VSS VREF VOUT FB_DIV FB_AMP GATE_BUF GATE_ARRAY
 xbias VIN VSS NBIAS PBIAS euryldo_bias
 xea VIN VSS VREF FB_AMP OUT VOUT TAIL NBIAS PBIAS euryldo_ea
-xbuf VIN VSS OUT GATE_BUF SENSEB NBIAS PBIAS euryldo_buf
-xfda VIN VSS VOUT OUT NBIAS PBIAS euryldo_fda
-xpass VIN GATE_ARRAY VOUT TAIL SENSEB euryldo_pass
+xbuf VIN VSS OUT GATE_BUF NBIAS PBIAS euryldo_buf
+xfda VIN VSS VOUT GATE_BUF OUT NBIAS PBIAS euryldo_fda
+xpass VIN GATE_ARRAY VOUT TAIL euryldo_pass
 xdiv VOUT FB_DIV VSS NBIAS euryldo_div
 .ends euryldo_core
 

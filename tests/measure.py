@@ -61,6 +61,14 @@ def two_pole(a, r1=1e3, c1=1.59e-6, r2=10e3, rl=10e3, cl=159e-12):
     return low, 180 + phase
 
 
+def damped_ring(amp, tau, shift=0.01, freq=5e6):
+    """Ring in percent after a step by shift with amp exp(-t/tau) sin(w t) on top."""
+    omega = 2 * math.pi * freq
+    crest = math.atan(omega * tau) / omega
+    first = amp * math.exp(-crest / tau) * math.sin(omega * crest)
+    return 100 * first * math.exp(-math.pi / (omega * tau)) / (shift + first)
+
+
 CHECKS = []
 
 
@@ -132,6 +140,39 @@ def _():
 def _():
     figures, failed = run("settle_ring.sp", drop="let st_v")
     assert failed and "settle_us" not in figures, figures
+
+
+@check("ringing: damped rings match their formula")
+def _():
+    for shift, amp in ((0.01, 0.05), (0.06, 0.02), (-0.005, 0.05)):
+        figures, failed = run("ring_steps.sp", {"shift": shift, "aup": amp, "adn": amp})
+        assert not failed, "ngspice reported an error"
+        up, down = damped_ring(amp, 0.4e-6, shift), damped_ring(amp, 0.2e-6, shift)
+        assert abs(figures["ring_up_pct"] - up) < 0.02, (shift, amp, figures, up)
+        assert abs(figures["ring_down_pct"] - down) < 0.02, (shift, amp, figures, down)
+
+
+@check("ringing: first-order settling has no ring")
+def _():
+    figures, failed = run("ring_monotone.sp")
+    assert not failed, "ngspice reported an error"
+    assert figures["ring_up_pct"] == figures["ring_down_pct"] == figures["ring_pct"] == 0, figures
+
+
+@check("ringing: the larger of the two steps, in both orders")
+def _():
+    for up_tau, down_tau in ((0.4e-6, 0.2e-6), (0.2e-6, 0.4e-6)):
+        figures, failed = run("ring_steps.sp", {"tup": up_tau, "tdn": down_tau})
+        assert not failed, "ngspice reported an error"
+        rings = damped_ring(0.05, up_tau), damped_ring(0.05, down_tau)
+        assert abs(rings[0] - rings[1]) > 10, rings
+        assert abs(figures["ring_pct"] - max(rings)) < 0.02, (up_tau, down_tau, figures, rings)
+
+
+@check("ringing: a missing waveform fails")
+def _():
+    figures, failed = run("ring_steps.sp", drop="let rg_v")
+    assert failed and not figures, figures
 
 
 def main():

@@ -4,52 +4,85 @@ K {}
 V {}
 S {}
 E {}
-T {euryldo_buf (typed out by make_cells.py)} 0 -160 0 0 0.5 0.5 {}
-C {iopin.sym} -200 0 0 1 {name=p1 lab=VIN}
-C {iopin.sym} -200 30 0 1 {name=p2 lab=VSS}
-C {iopin.sym} -200 60 0 1 {name=p3 lab=IN}
-C {iopin.sym} -200 90 0 1 {name=p4 lab=GATE}
-C {iopin.sym} -200 120 0 1 {name=p5 lab=SENSE}
-C {iopin.sym} -200 150 0 1 {name=p6 lab=NBIAS}
-C {iopin.sym} -200 180 0 1 {name=p7 lab=PBIAS}
-T {pull-up} 0 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 0 0 0 {name=M1 W=2 L=4 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 30 0 0 {name=l_M1_D lab=GATE}
-C {lab_pin.sym} 40 0 0 1 {name=l_M1_G lab=PBIAS}
-C {lab_pin.sym} 80 -30 0 0 {name=l_M1_S lab=VIN}
-C {lab_pin.sym} 80 0 0 0 {name=l_M1_B lab=VIN}
-T {3 uA} 40 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 60 220 0 0 {name=R1 L=5 mult=1 model=res_high_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 60 190 0 1 {name=l_R1_P lab=SENSE}
-C {lab_pin.sym} 60 250 0 1 {name=l_R1_M lab=GATE}
-C {lab_pin.sym} 40 220 0 1 {name=l_R1_B lab=VSS}
-T {SENSEB joins the pull-up through 5 kohm} 40 265 0 0 0.2 0.2 {}
-T {follower} 500 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=M2 W=400 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 580 30 0 0 {name=l_M2_D lab=X}
-C {lab_pin.sym} 540 0 0 1 {name=l_M2_G lab=IN}
-C {lab_pin.sym} 580 -30 0 0 {name=l_M2_S lab=GATE}
-C {lab_pin.sym} 580 0 0 0 {name=l_M2_B lab=GATE}
-T {lvt in its own well at GATE: no body effect, so IN can sit 0.5 V below GATE at ss_cold. L = 0.5 keeps its leakage under the X sink at ff_hot} 540 45 0 0 0.2 0.2 {}
-T {shunt} 1000 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 0 0 0 {name=M3 W=20 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 -30 0 0 {name=l_M3_D lab=X}
-C {lab_pin.sym} 1040 0 0 1 {name=l_M3_G lab=X}
-C {lab_pin.sym} 1080 30 0 0 {name=l_M3_S lab=VSS}
-C {lab_pin.sym} 1080 0 0 0 {name=l_M3_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 220 0 0 {name=M4 W=20 L=0.5 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1080 190 0 0 {name=l_M4_D lab=GATE}
-C {lab_pin.sym} 1040 220 0 1 {name=l_M4_G lab=X}
-C {lab_pin.sym} 1080 250 0 0 {name=l_M4_S lab=VSS}
-C {lab_pin.sym} 1080 220 0 0 {name=l_M4_B lab=VSS}
-T {k = 4: GATE sees gm(M2) times 5} 1040 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 440 0 0 {name=M5 W=1 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 410 0 0 {name=l_M5_D lab=X}
-C {lab_pin.sym} 1040 440 0 1 {name=l_M5_G lab=NBIAS}
-C {lab_pin.sym} 1080 470 0 0 {name=l_M5_S lab=VSS}
-C {lab_pin.sym} 1080 440 0 0 {name=l_M5_B lab=VSS}
-T {1 uA sink at X: the follower's leakage cannot turn the shunt on} 1040 485 0 0 0.2 0.2 {}
-T {parasitics} 1500 -80 0 0 0.4 0.4 {}
-C {parax_cap.sym} 1560 0 0 0 {name=C1 gnd=VSS value=300f m=1}
-C {lab_pin.sym} 1560 -10 0 1 {name=l_C1_p lab=GATE}
-T {estimated: follower well and wire to the array} 1540 45 0 0 0.2 0.2 {}
+T {euryldo_buf: flipped-follower gate driver} 40 -560 0 0 0.6 0.6 {}
+T {pull-up} 240 -400 0 0 0.4 0.4 {}
+T {follower} 230 -220 0 0 0.4 0.4 {}
+T {sink and damping} 140 20 0 0 0.4 0.4 {}
+T {level shift} 960 -400 0 0 0.4 0.4 {}
+T {shunt} 1240 -130 0 0 0.4 0.4 {}
+T {Twelve units source 6 uA, which leaves
+2 uA in the shunt at no load beside
+4 uA in the follower.} 60 -370 0 0 0.2 0.2 {}
+T {The lvt follower in its own well at GATE
+keeps Vsg near 0.4 V at ss_cold, so the gate
+can reach 0.58 V with OUT near 0.18 V.
+L = 0.35 keeps its ff_hot leakage below
+the X sink.} 60 -190 0 0 0.2 0.2 {}
+T {About 55 kohm sets the shunt loop gain
+and keeps its second pole above crossover
+with no capacitor to slew.} 580 160 0 0 0.2 0.2 {}
+T {M6 lifts Y about 0.35 V above X, which
+keeps the X sink saturated while the
+shunt needs 0.5 V at ss_cold.} 920 160 0 0 0.2 0.2 {}
+T {A short lvt shunt keeps the gate small
+and the Y pole far above the shunt
+loop's crossover.} 1240 10 0 0 0.2 0.2 {}
+T {Estimated follower well and
+wire to the pass array.} 1320 -290 0 0 0.2 0.2 {}
+N 40 -420 400 -420 {lab=VIN}
+N 400 -420 900 -420 {lab=VIN}
+N 40 240 400 240 {lab=VSS}
+N 400 240 540 240 {lab=VSS}
+N 540 240 560 240 {lab=VSS}
+N 560 240 900 240 {lab=VSS}
+N 900 240 1200 240 {lab=VSS}
+N 40 -300 360 -300 {lab=PBIAS}
+N 400 -330 400 -420 {lab=VIN}
+N 400 -300 400 -330 {lab=VIN}
+N 400 -270 400 -210 {lab=GATE}
+N 400 -210 400 -150 {lab=GATE}
+N 400 -210 1200 -210 {lab=GATE}
+N 1200 -210 1300 -210 {lab=GATE}
+N 1300 -210 1420 -210 {lab=GATE}
+N 40 -120 360 -120 {lab=IN}
+N 400 -120 400 -150 {lab=GATE}
+N 400 -90 400 -20 {lab=X}
+N 400 -20 400 70 {lab=X}
+N 400 -20 560 -20 {lab=X}
+N 560 -20 840 -20 {lab=X}
+N 40 100 360 100 {lab=NBIAS}
+N 400 100 400 130 {lab=VSS}
+N 400 130 400 240 {lab=VSS}
+N 560 -20 560 70 {lab=X}
+N 560 130 560 240 {lab=VSS}
+N 540 100 540 240 {lab=VSS}
+N 840 -20 840 100 {lab=X}
+N 840 100 860 100 {lab=X}
+N 900 100 900 70 {lab=Y}
+N 900 130 900 240 {lab=VSS}
+N 900 -330 900 -420 {lab=VIN}
+N 900 -300 900 -330 {lab=VIN}
+N 860 -300 820 -300 {lab=PBIAS}
+N 900 -270 900 -60 {lab=Y}
+N 900 -60 900 70 {lab=Y}
+N 900 -60 1160 -60 {lab=Y}
+N 1200 -90 1200 -210 {lab=GATE}
+N 1200 -60 1200 -30 {lab=VSS}
+N 1200 -30 1200 240 {lab=VSS}
+C {iopin.sym} 40 -420 0 1 {name=p1 lab=VIN}
+C {iopin.sym} 40 240 0 1 {name=p2 lab=VSS}
+C {iopin.sym} 40 -120 0 1 {name=p3 lab=IN}
+C {iopin.sym} 1420 -210 0 0 {name=p4 lab=GATE}
+C {iopin.sym} 40 100 0 1 {name=p5 lab=NBIAS}
+C {iopin.sym} 40 -300 0 1 {name=p6 lab=PBIAS}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -300 0 0 {name=M1 W=2 L=4 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -120 0 0 {name=M2 W=400 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 100 0 0 {name=M5 W=1 L=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 560 100 2 1 {name=R1 L=50 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 100 0 0 {name=M6 W=80 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -300 0 0 {name=M7 W=2 L=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 -60 0 0 {name=M4 W=20 L=0.15 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
+C {parax_cap.sym} 1300 -200 0 0 {name=C1 gnd=VSS value=300f m=1}
+C {lab_pin.sym} 820 -300 0 0 {name=l1 lab=PBIAS}
+C {lab_wire.sym} 720 -20 0 0 {name=l2 lab=X}
+C {lab_wire.sym} 1080 -60 0 0 {name=l3 lab=Y}

@@ -4,91 +4,143 @@ K {}
 V {}
 S {}
 E {}
-T {euryldo_ea (typed out by make_cells.py)} 0 -160 0 0 0.5 0.5 {}
-C {iopin.sym} -200 0 0 1 {name=p1 lab=VIN}
-C {iopin.sym} -200 30 0 1 {name=p2 lab=VSS}
-C {iopin.sym} -200 60 0 1 {name=p3 lab=REF}
-C {iopin.sym} -200 90 0 1 {name=p4 lab=FB}
-C {iopin.sym} -200 120 0 1 {name=p5 lab=OUT}
-C {iopin.sym} -200 150 0 1 {name=p6 lab=CC}
-C {iopin.sym} -200 180 0 1 {name=p7 lab=TAIL}
-C {iopin.sym} -200 210 0 1 {name=p8 lab=NBIAS}
-C {iopin.sym} -200 240 0 1 {name=p9 lab=PBIAS}
-T {tail} 0 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 0 0 0 {name=M1 W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 30 0 0 {name=l_M1_D lab=TAIL}
-C {lab_pin.sym} 40 0 0 1 {name=l_M1_G lab=PBIAS}
-C {lab_pin.sym} 80 -30 0 0 {name=l_M1_S lab=VIN}
-C {lab_pin.sym} 80 0 0 0 {name=l_M1_B lab=VIN}
-C {sky130_fd_pr/pfet_01v8.sym} 60 220 0 0 {name=M2 W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 250 0 0 {name=l_M2_D lab=TAIL}
-C {lab_pin.sym} 40 220 0 1 {name=l_M2_G lab=PBIAS}
-C {lab_pin.sym} 80 190 0 0 {name=l_M2_S lab=VIN}
-C {lab_pin.sym} 80 220 0 0 {name=l_M2_B lab=VIN}
-T {two units, 1 uA; SENSEA adds 1/1000 of the load} 40 265 0 0 0.2 0.2 {}
-T {input pair} 500 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=M3 W=50 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 580 30 0 0 {name=l_M3_D lab=A}
-C {lab_pin.sym} 540 0 0 1 {name=l_M3_G lab=REF}
-C {lab_pin.sym} 580 -30 0 0 {name=l_M3_S lab=TAIL}
-C {lab_pin.sym} 580 0 0 0 {name=l_M3_B lab=TAIL}
-T {lvt in its own well at TAIL: the pair has 0.5 V above VREF at ss_cold} 540 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 220 0 0 {name=M4 W=50 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 580 250 0 0 {name=l_M4_D lab=B}
-C {lab_pin.sym} 540 220 0 1 {name=l_M4_G lab=FB}
-C {lab_pin.sym} 580 190 0 0 {name=l_M4_S lab=TAIL}
-C {lab_pin.sym} 580 220 0 0 {name=l_M4_B lab=TAIL}
-T {W/L = 100, weak inversion up to 21 uA} 540 265 0 0 0.2 0.2 {}
-T {mirror loads} 1000 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 0 0 0 {name=M5 W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 -30 0 0 {name=l_M5_D lab=A}
-C {lab_pin.sym} 1040 0 0 1 {name=l_M5_G lab=A}
-C {lab_pin.sym} 1080 30 0 0 {name=l_M5_S lab=VSS}
-C {lab_pin.sym} 1080 0 0 0 {name=l_M5_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 220 0 0 {name=M6 W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 190 0 0 {name=l_M6_D lab=B}
-C {lab_pin.sym} 1040 220 0 1 {name=l_M6_G lab=B}
-C {lab_pin.sym} 1080 250 0 0 {name=l_M6_S lab=VSS}
-C {lab_pin.sym} 1080 220 0 0 {name=l_M6_B lab=VSS}
-T {W/L = 8 keeps OUT's pull-down saturated down to 0.1 V at 21 uA} 1040 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 440 0 0 {name=M7 W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 410 0 0 {name=l_M7_D lab=C}
-C {lab_pin.sym} 1040 440 0 1 {name=l_M7_G lab=A}
-C {lab_pin.sym} 1080 470 0 0 {name=l_M7_S lab=VSS}
-C {lab_pin.sym} 1080 440 0 0 {name=l_M7_B lab=VSS}
-T {push-pull output} 1500 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=M8 W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 -30 0 0 {name=l_M8_D lab=OUT}
-C {lab_pin.sym} 1540 0 0 1 {name=l_M8_G lab=B}
-C {lab_pin.sym} 1580 30 0 0 {name=l_M8_S lab=VSS}
-C {lab_pin.sym} 1580 0 0 0 {name=l_M8_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 220 0 0 {name=M9 W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 190 0 0 {name=l_M9_D lab=OUT}
-C {lab_pin.sym} 1540 220 0 1 {name=l_M9_G lab=B}
-C {lab_pin.sym} 1580 250 0 0 {name=l_M9_S lab=VSS}
-C {lab_pin.sym} 1580 220 0 0 {name=l_M9_B lab=VSS}
-T {pull-down, ratio 2} 1540 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 440 0 0 {name=M10 W=20 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 470 0 0 {name=l_M10_D lab=C}
-C {lab_pin.sym} 1540 440 0 1 {name=l_M10_G lab=C}
-C {lab_pin.sym} 1580 410 0 0 {name=l_M10_S lab=VIN}
-C {lab_pin.sym} 1580 440 0 0 {name=l_M10_B lab=VIN}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 660 0 0 {name=M11 W=20 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 690 0 0 {name=l_M11_D lab=OUT}
-C {lab_pin.sym} 1540 660 0 1 {name=l_M11_G lab=C}
-C {lab_pin.sym} 1580 630 0 0 {name=l_M11_S lab=VIN}
-C {lab_pin.sym} 1580 660 0 0 {name=l_M11_B lab=VIN}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 880 0 0 {name=M12 W=20 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 910 0 0 {name=l_M12_D lab=OUT}
-C {lab_pin.sym} 1540 880 0 1 {name=l_M12_G lab=C}
-C {lab_pin.sym} 1580 850 0 0 {name=l_M12_S lab=VIN}
-C {lab_pin.sym} 1580 880 0 0 {name=l_M12_B lab=VIN}
-T {pull-up, ratio 2; W/L = 10 so it never clips below the tail} 1540 925 0 0 0.2 0.2 {}
-T {Miller capacitor} 2000 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 0 0 0 {name=C1 W=76 L=76 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2060 -30 0 1 {name=l_C1_c0 lab=OUT}
-C {lab_pin.sym} 2060 30 0 1 {name=l_C1_c1 lab=CC}
-T {12 pF} 2040 45 0 0 0.2 0.2 {}
-C {parax_cap.sym} 2060 220 0 0 {name=C2 gnd=VSS value=50f m=1}
-C {lab_pin.sym} 2060 210 0 1 {name=l_C2_p lab=OUT}
-T {estimated wire: OUT to buf and fda} 2040 265 0 0 0.2 0.2 {}
+T {euryldo_ea: two-stage push-pull error amplifier} -140 -940 0 0 0.6 0.6 {}
+T {pull-up mirror} 40 -850 0 0 0.4 0.4 {}
+T {tail} 600 -660 0 0 0.4 0.4 {}
+T {input pair} 550 -400 0 0 0.4 0.4 {}
+T {mirror loads} 530 -250 0 0 0.4 0.4 {}
+T {push-pull output} 1070 -850 0 0 0.4 0.4 {}
+T {Miller capacitor} 1560 -480 0 0 0.4 0.4 {}
+T {Two PBIAS units give 1 uA, and the sense finger
+adds 1/1500 of the load current at TAIL.} 800 -545 0 0 0.2 0.2 {}
+T {lvt devices in their own well at TAIL leave
+the pair 0.5 V of headroom above REF at ss_cold.} 160 -270 0 0 0.2 0.2 {}
+T {W/L = 100 keeps the pair in weak
+inversion up to 21 uA.} 840 -270 0 0 0.2 0.2 {}
+T {W/L = 32 keeps the pull-down saturated
+with OUT down to about 0.2 V at ss_cold
+and 20 mA, and L = 2 keeps the gain there.} 560 -175 0 0 0.2 0.2 {}
+T {Two units mirror B
+at a ratio of 2.} 1370 -120 0 0 0.2 0.2 {}
+T {Two units mirror C at a ratio of 2,
+and W/L = 10 keeps the pull-up
+from clipping below the tail.} 1370 -720 0 0 0.2 0.2 {}
+T {12 pF} 1660 -240 0 0 0.2 0.2 {}
+T {Estimated wire from OUT
+to the buf and fda cells.} 1400 -300 0 0 0.2 0.2 {}
+T {not used in this cell} -90 -330 0 0 0.2 0.2 {}
+N -120 -780 80 -780 {lab=VIN}
+N 80 -780 1080 -780 {lab=VIN}
+N 1080 -780 1280 -780 {lab=VIN}
+N -120 -20 80 -20 {lab=VSS}
+N 80 -20 440 -20 {lab=VSS}
+N 440 -20 800 -20 {lab=VSS}
+N 800 -20 1080 -20 {lab=VSS}
+N 1080 -20 1280 -20 {lab=VSS}
+N 80 -700 80 -730 {lab=VIN}
+N 80 -100 80 -70 {lab=VSS}
+N 80 -730 80 -780 {lab=VIN}
+N 80 -70 80 -20 {lab=VSS}
+N 80 -670 80 -620 {lab=C}
+N 80 -620 80 -400 {lab=C}
+N 80 -400 80 -130 {lab=C}
+N 80 -620 140 -620 {lab=C}
+N 140 -620 140 -700 {lab=C}
+N 540 -540 540 -570 {lab=VIN}
+N 700 -540 700 -570 {lab=VIN}
+N 580 -540 640 -540 {lab=PBIAS}
+N 640 -540 660 -540 {lab=PBIAS}
+N 540 -570 540 -590 {lab=VIN}
+N 540 -590 500 -590 {lab=VIN}
+N 540 -510 540 -480 {lab=TAIL}
+N 540 -480 620 -480 {lab=TAIL}
+N 700 -570 700 -590 {lab=VIN}
+N 700 -590 740 -590 {lab=VIN}
+N 700 -510 700 -480 {lab=TAIL}
+N 700 -480 620 -480 {lab=TAIL}
+N 620 -480 620 -420 {lab=TAIL}
+N 440 -320 440 -350 {lab=TAIL}
+N 800 -320 800 -350 {lab=TAIL}
+N 440 -420 620 -420 {lab=TAIL}
+N 620 -420 700 -420 {lab=TAIL}
+N 700 -420 800 -420 {lab=TAIL}
+N 440 -350 440 -420 {lab=TAIL}
+N 800 -350 800 -420 {lab=TAIL}
+N 400 -320 360 -320 {lab=REF}
+N 840 -320 880 -320 {lab=FB}
+N 440 -100 440 -70 {lab=VSS}
+N 800 -100 800 -70 {lab=VSS}
+N 440 -290 440 -230 {lab=A}
+N 440 -230 440 -180 {lab=A}
+N 440 -180 440 -130 {lab=A}
+N 800 -290 800 -230 {lab=B}
+N 800 -230 800 -180 {lab=B}
+N 800 -180 800 -130 {lab=B}
+N 440 -180 380 -180 {lab=A}
+N 380 -180 380 -100 {lab=A}
+N 800 -180 860 -180 {lab=B}
+N 860 -180 860 -100 {lab=B}
+N 120 -100 380 -100 {lab=A}
+N 380 -100 400 -100 {lab=A}
+N 440 -70 440 -20 {lab=VSS}
+N 800 -70 800 -20 {lab=VSS}
+N 1080 -100 1080 -70 {lab=VSS}
+N 1280 -100 1280 -70 {lab=VSS}
+N 1080 -700 1080 -730 {lab=VIN}
+N 1280 -700 1280 -730 {lab=VIN}
+N 840 -100 860 -100 {lab=B}
+N 860 -100 1040 -100 {lab=B}
+N 120 -700 140 -700 {lab=C}
+N 140 -700 1040 -700 {lab=C}
+N 1240 -100 1200 -100 {lab=B}
+N 1240 -700 1200 -700 {lab=C}
+N 1080 -70 1080 -20 {lab=VSS}
+N 1080 -130 1080 -380 {lab=OUT}
+N 1280 -70 1280 -20 {lab=VSS}
+N 1280 -130 1280 -380 {lab=OUT}
+N 1080 -730 1080 -780 {lab=VIN}
+N 1080 -670 1080 -380 {lab=OUT}
+N 1280 -730 1280 -780 {lab=VIN}
+N 1280 -670 1280 -380 {lab=OUT}
+N 1080 -380 1280 -380 {lab=OUT}
+N 1280 -380 1480 -380 {lab=OUT}
+N 1480 -380 1640 -380 {lab=OUT}
+N 1640 -380 1800 -380 {lab=OUT}
+N 1640 -380 1640 -320 {lab=OUT}
+N 1640 -260 1640 -200 {lab=CC}
+N 1640 -200 1800 -200 {lab=CC}
+N 1480 -380 1480 -350 {lab=OUT}
+C {iopin.sym} -120 -780 0 1 {name=p1 lab=VIN}
+C {iopin.sym} -120 -20 0 1 {name=p2 lab=VSS}
+C {iopin.sym} -120 -480 0 1 {name=p3 lab=REF}
+C {iopin.sym} -120 -440 0 1 {name=p4 lab=FB}
+C {iopin.sym} 1800 -380 0 0 {name=p5 lab=OUT}
+C {iopin.sym} 1800 -200 0 0 {name=p6 lab=CC}
+C {iopin.sym} -120 -400 0 1 {name=p7 lab=TAIL}
+C {iopin.sym} -120 -320 0 1 {name=p8 lab=NBIAS}
+C {iopin.sym} -120 -520 0 1 {name=p9 lab=PBIAS}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -540 0 1 {name=M1 W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 680 -540 0 0 {name=M2 W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -320 0 0 {name=M3 W=50 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -320 0 1 {name=M4 W=50 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -100 0 0 {name=M5 W=64 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 -100 0 1 {name=M6 W=64 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 1 {name=M7 W=64 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 -100 0 0 {name=M8 W=64 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -100 0 0 {name=M9 W=64 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -700 0 1 {name=M10 W=20 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 -700 0 0 {name=M11 W=20 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 -700 0 0 {name=M12 W=20 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 -290 0 0 {name=C1 W=76 L=76 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {parax_cap.sym} 1480 -340 0 0 {name=C2 gnd=VSS value=50f m=1}
+C {lab_wire.sym} 80 -400 0 0 {name=l1 lab=C}
+C {lab_wire.sym} 640 -540 0 0 {name=l2 lab=PBIAS}
+C {lab_pin.sym} 500 -590 0 0 {name=l3 lab=VIN}
+C {lab_pin.sym} 740 -590 0 1 {name=l4 lab=VIN}
+C {lab_wire.sym} 700 -420 0 0 {name=l5 lab=TAIL}
+C {lab_pin.sym} 360 -320 0 0 {name=l6 lab=REF}
+C {lab_pin.sym} 880 -320 0 1 {name=l7 lab=FB}
+C {lab_wire.sym} 440 -230 0 0 {name=l8 lab=A}
+C {lab_wire.sym} 800 -230 0 1 {name=l9 lab=B}
+C {lab_pin.sym} 1200 -100 0 0 {name=l10 lab=B}
+C {lab_pin.sym} 1200 -700 0 0 {name=l11 lab=C}

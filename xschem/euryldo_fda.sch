@@ -4,87 +4,165 @@ K {}
 V {}
 S {}
 E {}
-T {euryldo_fda (typed out by make_cells.py)} 0 -160 0 0 0.5 0.5 {}
-C {iopin.sym} -200 0 0 1 {name=p1 lab=VIN}
-C {iopin.sym} -200 30 0 1 {name=p2 lab=VSS}
-C {iopin.sym} -200 60 0 1 {name=p3 lab=VOUT}
-C {iopin.sym} -200 90 0 1 {name=p4 lab=OUT}
-C {iopin.sym} -200 120 0 1 {name=p5 lab=NBIAS}
-C {iopin.sym} -200 150 0 1 {name=p6 lab=PBIAS}
-T {common-gate bias} 0 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 0 0 0 {name=M1 W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 30 0 0 {name=l_M1_D lab=VCG}
-C {lab_pin.sym} 40 0 0 1 {name=l_M1_G lab=PBIAS}
-C {lab_pin.sym} 80 -30 0 0 {name=l_M1_S lab=VIN}
-C {lab_pin.sym} 80 0 0 0 {name=l_M1_B lab=VIN}
-C {sky130_fd_pr/nfet_01v8.sym} 60 220 0 0 {name=M2 W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 190 0 0 {name=l_M2_D lab=VCG}
-C {lab_pin.sym} 40 220 0 1 {name=l_M2_G lab=VCG}
-C {lab_pin.sym} 80 250 0 0 {name=l_M2_S lab=R}
-C {lab_pin.sym} 80 220 0 0 {name=l_M2_B lab=VSS}
-T {replica of M3} 40 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 60 440 0 0 {name=R1 L=400 mult=1 model=res_high_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 60 410 0 1 {name=l_R1_P lab=R}
-C {lab_pin.sym} 60 470 0 1 {name=l_R1_M lab=VSS}
-C {lab_pin.sym} 40 440 0 1 {name=l_R1_B lab=VSS}
-T {S rests 0.2 V above VSS} 40 485 0 0 0.2 0.2 {}
-T {droop detector} 500 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 0 0 0 {name=C1 W=49 L=49 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 560 -30 0 1 {name=l_C1_c0 lab=VOUT}
-C {lab_pin.sym} 560 30 0 1 {name=l_C1_c1 lab=S}
-T {C_f, 5 pF} 540 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 220 0 0 {name=M3 W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 190 0 0 {name=l_M3_D lab=D1}
-C {lab_pin.sym} 540 220 0 1 {name=l_M3_G lab=VCG}
-C {lab_pin.sym} 580 250 0 0 {name=l_M3_S lab=S}
-C {lab_pin.sym} 580 220 0 0 {name=l_M3_B lab=VSS}
-T {common gate, 0.5 uA idle} 540 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 440 0 0 {name=M4 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 410 0 0 {name=l_M4_D lab=S}
-C {lab_pin.sym} 540 440 0 1 {name=l_M4_G lab=NBIAS}
-C {lab_pin.sym} 580 470 0 0 {name=l_M4_S lab=VSS}
-C {lab_pin.sym} 580 440 0 0 {name=l_M4_B lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 560 660 0 0 {name=R2 L=200 mult=1 model=res_high_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 560 630 0 1 {name=l_R2_P lab=S}
-C {lab_pin.sym} 560 690 0 1 {name=l_R2_M lab=R}
-C {lab_pin.sym} 540 660 0 1 {name=l_R2_B lab=VSS}
-T {restores S after a rise in about 1 us} 540 705 0 0 0.2 0.2 {}
-T {rest subtraction} 1000 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 0 0 0 {name=M5 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 -30 0 0 {name=l_M5_D lab=D3}
-C {lab_pin.sym} 1040 0 0 1 {name=l_M5_G lab=NBIAS}
-C {lab_pin.sym} 1080 30 0 0 {name=l_M5_S lab=VSS}
-C {lab_pin.sym} 1080 0 0 0 {name=l_M5_B lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 220 0 0 {name=M6 W=10 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 250 0 0 {name=l_M6_D lab=D3}
-C {lab_pin.sym} 1040 220 0 1 {name=l_M6_G lab=D3}
-C {lab_pin.sym} 1080 190 0 0 {name=l_M6_S lab=VIN}
-C {lab_pin.sym} 1080 220 0 0 {name=l_M6_B lab=VIN}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 440 0 0 {name=M7 W=11 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 470 0 0 {name=l_M7_D lab=D1}
-C {lab_pin.sym} 1040 440 0 1 {name=l_M7_G lab=D3}
-C {lab_pin.sym} 1080 410 0 0 {name=l_M7_S lab=VIN}
-C {lab_pin.sym} 1080 440 0 0 {name=l_M7_B lab=VIN}
-T {10% above the idle, so D1's diode is off at rest and nothing reaches OUT} 1040 485 0 0 0.2 0.2 {}
-T {current gain} 1500 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=M8 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 30 0 0 {name=l_M8_D lab=D1}
-C {lab_pin.sym} 1540 0 0 1 {name=l_M8_G lab=D1}
-C {lab_pin.sym} 1580 -30 0 0 {name=l_M8_S lab=VIN}
-C {lab_pin.sym} 1580 0 0 0 {name=l_M8_B lab=VIN}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 220 0 0 {name=M9 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 250 0 0 {name=l_M9_D lab=D2}
-C {lab_pin.sym} 1540 220 0 1 {name=l_M9_G lab=D1}
-C {lab_pin.sym} 1580 190 0 0 {name=l_M9_S lab=VIN}
-C {lab_pin.sym} 1580 220 0 0 {name=l_M9_B lab=VIN}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 440 0 0 {name=M10 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 410 0 0 {name=l_M10_D lab=D2}
-C {lab_pin.sym} 1540 440 0 1 {name=l_M10_G lab=D2}
-C {lab_pin.sym} 1580 470 0 0 {name=l_M10_S lab=VSS}
-C {lab_pin.sym} 1580 440 0 0 {name=l_M10_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 660 0 0 {name=M11 W=1 L=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 630 0 0 {name=l_M11_D lab=OUT}
-C {lab_pin.sym} 1540 660 0 1 {name=l_M11_G lab=D2}
-C {lab_pin.sym} 1580 690 0 0 {name=l_M11_S lab=VSS}
-C {lab_pin.sym} 1580 660 0 0 {name=l_M11_B lab=VSS}
-T {K = 10: sinks 10 times the droop current from OUT} 1540 705 0 0 0.2 0.2 {}
+T {euryldo_fda: fast detector amplifier} -280 -780 0 0 0.6 0.6 {}
+T {common-gate bias} -100 -660 0 0 0.4 0.4 {}
+T {common gate} 260 -660 0 0 0.4 0.4 {}
+T {droop path} 700 -660 0 0 0.4 0.4 {}
+T {rise path} 980 -660 0 0 0.4 0.4 {}
+T {sinks and sources} 1320 -660 0 0 0.4 0.4 {}
+T {sense capacitor} 30 -180 0 0 0.4 0.4 {}
+T {rise path input} 575 30 0 0 0.4 0.4 {}
+T {About 4 pF, which turns
+each V/us of output slope
+into 4 uA.} 175 -110 0 0 0.2 0.2 {}
+T {Replica of one Mcg unit.
+It holds S at the Vgs of Mrd.} -200 -210 0 0 0.2 0.2 {}
+T {Eight units at the density
+of the replica keep S at R,
+with 4 uA from eight separate
+units of Ms.} 360 -200 0 0 0.2 0.2 {}
+T {Ten separate units, 5 uA against the 4 uA
+at rest, keep N1 low until the droop current
+passes 1 uA (0.25 V/us). Separate units let
+their mismatch average, which sets the margin.} 800 260 0 0 0.2 0.2 {}
+T {1 uA against 0.5 uA in Ms2 keeps the
+sources off until S rises by about 25 mV.} 980 -360 0 0 0.2 0.2 {}
+T {Short channels keep the gate load on N1 small,
+so the sinks turn on within a few ns. L = 0.18
+keeps their leakage at ff_hot under 0.03 uA.
+They are off at rest, so mismatch does not matter.} 1320 260 0 0 0.2 0.2 {}
+N -280 -560 0 -560 {lab=VIN}
+N 0 -560 320 -560 {lab=VIN}
+N 320 -560 760 -560 {lab=VIN}
+N 760 -560 960 -560 {lab=VIN}
+N 960 -560 1160 -560 {lab=VIN}
+N 1160 -560 1360 -560 {lab=VIN}
+N 1360 -560 1560 -560 {lab=VIN}
+N -280 240 0 240 {lab=VSS}
+N 0 240 320 240 {lab=VSS}
+N 320 240 560 240 {lab=VSS}
+N 560 240 760 240 {lab=VSS}
+N 760 240 960 240 {lab=VSS}
+N 960 240 1360 240 {lab=VSS}
+N 1360 240 1560 240 {lab=VSS}
+N 0 -480 0 -510 {lab=VIN}
+N 0 160 0 190 {lab=VSS}
+N 0 -510 0 -560 {lab=VIN}
+N 0 190 0 240 {lab=VSS}
+N -280 -480 -40 -480 {lab=PBIAS}
+N 0 -450 0 -390 {lab=G}
+N 0 -390 0 -330 {lab=G}
+N 0 -330 0 -270 {lab=G}
+N 80 -240 80 -330 {lab=G}
+N 80 -330 0 -330 {lab=G}
+N 0 -210 0 20 {lab=R}
+N 0 20 0 80 {lab=R}
+N 0 80 0 130 {lab=R}
+N 40 160 40 80 {lab=R}
+N 40 80 0 80 {lab=R}
+N 0 -240 -140 -240 {lab=VSS}
+N 320 -480 320 -510 {lab=VIN}
+N 320 160 320 190 {lab=VSS}
+N 320 -510 320 -560 {lab=VIN}
+N 320 190 320 240 {lab=VSS}
+N 40 -240 80 -240 {lab=G}
+N 80 -240 280 -240 {lab=G}
+N 320 -450 320 -400 {lab=D}
+N 320 -400 320 -340 {lab=D}
+N 320 -340 320 -270 {lab=D}
+N 400 -480 400 -400 {lab=D}
+N 400 -400 320 -400 {lab=D}
+N 320 -210 320 -60 {lab=S}
+N 320 -60 320 20 {lab=S}
+N 320 20 320 60 {lab=S}
+N 320 60 320 130 {lab=S}
+N 320 -240 460 -240 {lab=VSS}
+N -280 -120 160 -120 {lab=VOUT}
+N 160 -120 160 -40 {lab=VOUT}
+N 160 20 320 20 {lab=S}
+N 560 160 560 190 {lab=VSS}
+N 560 190 560 240 {lab=VSS}
+N 320 60 480 60 {lab=S}
+N 480 60 480 160 {lab=S}
+N 480 160 520 160 {lab=S}
+N 560 130 560 -200 {lab=N3}
+N 560 -200 560 -300 {lab=N3}
+N 560 -300 960 -300 {lab=N3}
+N 960 -300 960 -380 {lab=N3}
+N 760 -480 760 -510 {lab=VIN}
+N 760 160 760 190 {lab=VSS}
+N 960 160 960 190 {lab=VSS}
+N 760 -510 760 -560 {lab=VIN}
+N 760 190 760 240 {lab=VSS}
+N 960 190 960 240 {lab=VSS}
+N 360 -480 400 -480 {lab=D}
+N 400 -480 720 -480 {lab=D}
+N 760 -450 760 -120 {lab=N1}
+N 760 -120 760 60 {lab=N1}
+N 760 60 760 130 {lab=N1}
+N 760 60 960 60 {lab=N1}
+N 960 60 1000 60 {lab=N1}
+N 1000 60 1000 160 {lab=N1}
+N 960 130 960 60 {lab=N1}
+N 960 -480 960 -510 {lab=VIN}
+N 1160 -480 1160 -510 {lab=VIN}
+N 960 -510 960 -560 {lab=VIN}
+N 1160 -510 1160 -560 {lab=VIN}
+N 960 -450 960 -380 {lab=N3}
+N 960 -380 1160 -380 {lab=N3}
+N 1160 -380 1200 -380 {lab=N3}
+N 1200 -380 1200 -480 {lab=N3}
+N 1160 -450 1160 -380 {lab=N3}
+N 1360 -480 1360 -510 {lab=VIN}
+N 1360 160 1360 190 {lab=VSS}
+N 1560 -480 1560 -510 {lab=VIN}
+N 1560 160 1560 190 {lab=VSS}
+N 1360 -510 1360 -560 {lab=VIN}
+N 1360 190 1360 240 {lab=VSS}
+N 1560 -510 1560 -560 {lab=VIN}
+N 1560 190 1560 240 {lab=VSS}
+N 1200 -480 1320 -480 {lab=N3}
+N 1000 160 1320 160 {lab=N1}
+N 1360 -450 1360 -160 {lab=GATE}
+N 1360 -160 1360 130 {lab=GATE}
+N 1360 -160 1720 -160 {lab=GATE}
+N 1560 -450 1560 -40 {lab=OUT}
+N 1560 -40 1560 130 {lab=OUT}
+N 1560 -40 1720 -40 {lab=OUT}
+C {iopin.sym} -280 -560 0 1 {name=p1 lab=VIN}
+C {iopin.sym} -280 240 0 1 {name=p2 lab=VSS}
+C {iopin.sym} -280 -120 0 1 {name=p3 lab=VOUT}
+C {iopin.sym} 1720 -160 0 0 {name=p4 lab=GATE}
+C {iopin.sym} 1720 -40 0 0 {name=p5 lab=OUT}
+C {iopin.sym} -280 80 0 1 {name=p6 lab=NBIAS}
+C {iopin.sym} -280 -480 0 1 {name=p7 lab=PBIAS}
+C {sky130_fd_pr/pfet_01v8.sym} -20 -480 0 0 {name=Mrl W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 20 -240 0 1 {name=Mrep W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 20 160 0 1 {name=Mrd W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 340 -480 0 1 {name=Mpd W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 0 {name=Mcg W=4 L=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 160 0 0 {name=Ms[7:0] W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -10 0 0 {name=C1 W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 160 0 0 {name=Ms2 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 740 -480 0 0 {name=Mp2 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 160 0 0 {name=Msub[9:0] W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 160 0 1 {name=Mn1 W=1 L=0.18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 940 -480 0 0 {name=Mpsub W=2 L=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -480 0 1 {name=Mp3 W=1 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 -480 0 0 {name=Mp5 W=1 L=0.18 nf=1 mult=24 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 160 0 0 {name=Mn2 W=1 L=0.18 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 -480 0 0 {name=Mp4 W=1 L=0.18 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 160 0 0 {name=Mn3 W=1 L=0.18 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -140 -240 0 0 {name=l1 lab=VSS}
+C {lab_wire.sym} 0 -390 0 0 {name=l2 lab=G}
+C {lab_wire.sym} 0 20 0 0 {name=l3 lab=R}
+C {lab_pin.sym} 460 -240 0 1 {name=l4 lab=VSS}
+C {lab_pin.sym} 280 160 0 0 {name=l5 lab=NBIAS}
+C {lab_wire.sym} 320 -340 0 0 {name=l6 lab=D}
+C {lab_wire.sym} 320 -60 0 0 {name=l7 lab=S}
+C {lab_pin.sym} 720 160 0 0 {name=l8 lab=NBIAS}
+C {lab_wire.sym} 760 -120 0 0 {name=l9 lab=N1}
+C {lab_pin.sym} 920 -480 0 0 {name=l10 lab=PBIAS}
+C {lab_wire.sym} 560 -200 0 0 {name=l11 lab=N3}
+C {lab_pin.sym} 1520 -480 0 0 {name=l12 lab=N3}
+C {lab_pin.sym} 1520 160 0 0 {name=l13 lab=N1}

@@ -4,33 +4,50 @@ K {}
 V {}
 S {}
 E {}
-T {euryldo_pass (typed out by make_cells.py)} 0 -160 0 0 0.5 0.5 {}
-C {iopin.sym} -200 0 0 1 {name=p1 lab=VIN}
-C {iopin.sym} -200 30 0 1 {name=p2 lab=GATE}
-C {iopin.sym} -200 60 0 1 {name=p3 lab=VOUT}
-C {iopin.sym} -200 90 0 1 {name=p4 lab=SENSEA}
-C {iopin.sym} -200 120 0 1 {name=p5 lab=SENSEB}
-T {pass array} 0 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 0 0 0 {name=M1 W=10 L=0.18 nf=1 mult=1000 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 30 0 0 {name=l_M1_D lab=VOUT}
-C {lab_pin.sym} 40 0 0 1 {name=l_M1_G lab=GATE}
-C {lab_pin.sym} 80 -30 0 0 {name=l_M1_S lab=VIN}
-C {lab_pin.sym} 80 0 0 0 {name=l_M1_B lab=VIN}
-T {10 mm: 20 mA at a 0.62 V gate with 0.3 V across at ss_cold. L = 0.18 leaks under 1 uA at ff_hot} 40 45 0 0 0.2 0.2 {}
-T {sense fingers} 500 -80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 0 0 0 {name=M2 W=10 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 30 0 0 {name=l_M2_D lab=SENSEA}
-C {lab_pin.sym} 540 0 0 1 {name=l_M2_G lab=GATE}
-C {lab_pin.sym} 580 -30 0 0 {name=l_M2_S lab=VIN}
-C {lab_pin.sym} 580 0 0 0 {name=l_M2_B lab=VIN}
-T {1/1000} 540 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 220 0 0 {name=M3 W=10 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 250 0 0 {name=l_M3_D lab=SENSEB}
-C {lab_pin.sym} 540 220 0 1 {name=l_M3_G lab=GATE}
-C {lab_pin.sym} 580 190 0 0 {name=l_M3_S lab=VIN}
-C {lab_pin.sym} 580 220 0 0 {name=l_M3_B lab=VIN}
-T {1/1000} 540 265 0 0 0.2 0.2 {}
-T {parasitics} 1000 -80 0 0 0.4 0.4 {}
-C {parax_cap.sym} 1060 0 0 0 {name=C1 gnd=VIN value=1p m=1}
-C {lab_pin.sym} 1060 -10 0 1 {name=l_C1_p lab=GATE}
-T {estimated: gate wiring over the array} 1040 45 0 0 0.2 0.2 {}
+T {euryldo_pass: pass array with sense finger} -160 -480 0 0 0.5 0.5 {}
+T {wire load} -130 -380 0 0 0.4 0.4 {}
+T {Miller capacitor} 10 -380 0 0 0.4 0.4 {}
+T {pass array} 270 -380 0 0 0.4 0.4 {}
+T {sense finger} 580 -380 0 0 0.4 0.4 {}
+T {Estimated gate wiring
+over the array.} -130 -130 0 0 0.2 0.2 {}
+T {About 3 pF couples VOUT to
+GATE with no delay, which the
+loop through C_c needs at 20 mA.} 60 -40 0 0 0.2 0.2 {}
+T {6 mm carries 20 mA at a 0.58 V
+gate with 0.3 V across at ss_cold,
+and L = 0.18 leaks under 1 uA
+at ff_hot.} 340 -40 0 0 0.2 0.2 {}
+T {One 4 um finger carries
+1/1500 of the array current.} 600 -110 0 0 0.2 0.2 {}
+N -160 -320 320 -320 {lab=VIN}
+N 320 -320 350 -320 {lab=VIN}
+N 350 -320 640 -320 {lab=VIN}
+N 640 -320 670 -320 {lab=VIN}
+N 320 -230 320 -320 {lab=VIN}
+N 320 -200 350 -200 {lab=VIN}
+N 350 -200 350 -320 {lab=VIN}
+N 640 -230 640 -320 {lab=VIN}
+N 640 -200 670 -200 {lab=VIN}
+N 670 -200 670 -320 {lab=VIN}
+N -160 -200 -40 -200 {lab=GATE}
+N -40 -200 120 -200 {lab=GATE}
+N 120 -200 280 -200 {lab=GATE}
+N -40 -200 -40 -180 {lab=GATE}
+N 120 -200 120 -170 {lab=GATE}
+N 560 -200 600 -200 {lab=GATE}
+N 120 -110 120 -60 {lab=VOUT}
+N 120 -60 320 -60 {lab=VOUT}
+N 320 -170 320 -60 {lab=VOUT}
+N 320 -60 820 -60 {lab=VOUT}
+N 640 -170 640 -130 {lab=SENSEA}
+N 640 -130 820 -130 {lab=SENSEA}
+C {iopin.sym} -160 -320 0 1 {name=p1 lab=VIN}
+C {iopin.sym} -160 -200 0 1 {name=p2 lab=GATE}
+C {iopin.sym} 820 -60 0 0 {name=p3 lab=VOUT}
+C {iopin.sym} 820 -130 0 0 {name=p4 lab=SENSEA}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M1 W=10 L=0.18 nf=1 mult=600 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -200 0 0 {name=M2 W=4 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -140 0 0 {name=C2 W=39 L=39 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {parax_cap.sym} -40 -170 0 0 {name=C1 gnd=VIN value=0.5p m=1}
+C {lab_pin.sym} 560 -200 0 0 {name=l1 lab=GATE}

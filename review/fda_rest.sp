@@ -1,22 +1,0 @@
-* FDA output current at rest, in the whole regulator at no load
-.param iload=0
-.include ../spice/euryldo.spice
-
-vsup sup 0 pwl(0 0 1u {vdd})
-rsup sup vin_l 0.2
-lsup vin_l vin 1n
-vref_src ref0 0 0.6
-rref ref0 vref 10k
-
-xdut vin 0 vref vout euryldo
-iload vout 0 {iload}
-cload vout 0 100p
-
-.save v(vout) @m.xdut.xcore.xfda.xm11.msky130_fd_pr__nfet_01v8[id]
-.control
-tran 20n 40u
-meas tran isink avg @m.xdut.xcore.xfda.xm11.msky130_fd_pr__nfet_01v8[id] from=35u to=40u
-let fda = 1e6*isink
-echo "fda_out_ua = $&fda"
-.endc
-.end

@@ -65,3 +65,115 @@ The AC benches found a DC solution at ff_hot with VOUT at 1.95 V. A transient
 started from it returned to 1.415 V, so it is no latch, but the AC figures were
 meaningless. The benches now set the gate's starting guess, and they print no
 margin or PSRR when VOUT is more than 60 mV from 1.4 V.
+
+# Second circuit: the fast path on the gate and the flipped follower
+
+The runs below were made with `signoff sim` on scratch copies of the
+schematic netlists while sizing the second circuit; those decks were not
+kept. Figures are at tt unless a corner is named. The figures of the circuit
+as it now stands come from `signoff run signoff/euryldo.toml` (README).
+
+## Gate floor at ss_cold
+
+With a 4 mm array the gate needs 0.54 V at ss_cold and 20 mA. The amplifier's
+output then sat at 0.125 V with its W/L = 8 pull-down in triode, so the loop
+gain collapsed and PSRR at 10 kHz was 17.3 dB there. The pull-down and its
+mirror are now W = 32, L = 1 (the same area), the level shift under the
+shunt is wider and the array is 6 mm, which puts the gate at 0.58 V and OUT
+at 0.18 V. PSRR at ss_cold is still short, see below.
+
+## Shunt gate too low for the follower
+
+An NMOS shunt needs 0.6 to 0.75 V of gate at ss_cold once it carries a share
+of the load, and in a plain flipped follower that is the follower's drain, so
+the gate could not go below about 0.8 V. A PMOS source follower now lifts the
+shunt's gate about 0.35 V above the follower's drain.
+
+## Damping capacitor that could not slew
+
+A 1 kohm and 7.2 pF series damping network at the follower's drain gave 57
+to 68 deg at every load, but in a load release the 4 uA sink had to discharge
+that capacitor before the shunt let go of the gate, and VOUT went to VIN. The
+network is now a 55 kohm resistor alone.
+
+## Sense share of the load into the gate
+
+A sense finger of 1 to 5 % of the array feeding the gate gave the shunt a
+current, and a loop gain, that grew with load. With the resistor alone the
+margin at 20 mA fell to between -51 and +41 deg, and a share fed to the level
+shift latched the gate low (positive feedback through the shunt). The sense
+finger into the buffer was removed. The buffer's bias no longer follows the
+load, and its gate-node resistance is 6.4 to 8.3 kohm at 100 kHz (the
+`buffer_step` run), far above the 500 and 150 ohm of the plan. The loop
+through C_c is instead held by a 3 pF Miller capacitor across the array,
+which couples VOUT to the gate with no delay; without it the gate break at
+20 mA gave -48 deg.
+
+## FDA sense node that rang
+
+A regulated common gate whose booster was loaded by a current source had an
+input of 0.3 kohm at 100 kHz that rose as an inductance to 14 kohm at 30 MHz.
+With C_f it resonated near the 20 mA crossover, the gate-break margin fell
+from 65 to -82 deg, and the load step oscillated. A plain common gate with a
+4 uA rest current replaced it.
+
+## FDA turned on by mismatch
+
+With the droop threshold set 1 uA above the 4 uA rest current, mismatch
+sample 27 at 1.95 V and no load held the FDA's sinks on, and VOUT went to VIN
+at ss_cold and ff_hot. The threshold is now 2 uA (0.5 V/us of output slope),
+which costs about 35 mV of undershoot.
+
+## Output held by the supply ramp with VREF at 0 V
+
+With VREF held at 0 V the output still rose to 0.74 V (tt) and 1.04 V
+(ff_hot) while VIN ramped. Below about 1.1 V of VIN the reference is not yet
+running, and the follower's path into its damping resistor and the gate's
+capacitance to VOUT hold the gate near ground, so the array conducts. At
+ff_hot the follower's leakage at -0.13 V of gate drive also holds the gate
+0.2 V under VIN once the amplifier's output is at its top, and VOUT rests at
+0.53 V. Still open (`startup_vref_low`).
+
+## Rows missed after three attempts
+
+Each attempt is a change that was simulated whole. The row stays on the
+pending list with its best figure.
+
+`undershoot` (limit 150 mV):
+
+1. FDA with a regulated common gate (booster on a current source), 1.5 pF
+   C_f, 24 times into the gate only: 460 mV, and the load step oscillated
+   (the sense node rang, see above).
+2. Plain common gate at 4 uA, C_f of 4 pF, sinks of 24 times into both the
+   gate and OUT: 180 mV, the best stable figure, but it latched in mismatch;
+   with the 2 uA threshold it gives 217 mV at tt and 185 to 247 mV over the
+   corners (kept). Sweeps of C_f (1 to 4 pF), of the common-gate current (2
+   to 8 uA) and of the sink ratios gave 174 to 263 mV.
+3. Regulated common gate with its booster loaded by 11 to 110 kohm: 133 to
+   148 mV, but after the step the FDA fired in a relaxation cycle every
+   1.2 us and held VOUT at 1.66 V, so it was not kept.
+
+`release_overshoot` (limit 150 mV):
+
+1. FDA's rising half into OUT only (8 and 24 times): 393 mV. The gate could
+   rise only as fast as the buffer's 6 uA pull-up allowed.
+2. Damping capacitor removed as above: 387 mV.
+3. Rising half also into the gate (24 times): 285 mV at tt, and 290 to
+   319 mV over the corners with the final threshold (kept).
+
+`psrr_10k` at ss_cold (limit 40 dB):
+
+1. 4 mm array: 17.3 dB (OUT at 0.125 V).
+2. Amplifier pull-down W = 32, L = 1, wider level shift and follower:
+   26.7 dB.
+3. 6 mm array: 32.2 dB (kept). An 8 mm array gave 34.2 dB at ss_cold but
+   41.8 dB at tt.
+
+`startup_vref_low` (limit 0.2 V):
+
+1. The cause was found (above); 0.74 V at tt and 1.04 V at ff_hot.
+2. A start-up clamp in the buffer that pulls the gate to VIN while a weak
+   detector sees NBIAS dead: no change (1.02 V at ff_hot), because the
+   detector acts only from about 1 V of VIN.
+3. Follower at L = 0.5 to cut its leakage: 1.01 V at ff_hot, and PSRR at
+   ss_cold fell to 12.6 dB, so it was not kept.
