@@ -19,6 +19,7 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no netlist for $*, see build/netlist/$*.log"; exit 1; }
+	@! grep -qE '\<net[0-9]+\>' $@ || { echo "unconnected pin in xschem/$*.sch (net<n> in its netlist)"; rm -f $@; exit 1; }
 
 test-measure:
 	$(PYTHON) tests/measure.py

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, and a
-second review of the plan added cases 1 to 5 below. Each case that held is
+second review added cases 1 to 5. The first circuit's waveforms gave cases W1
+to W7, and a review of the revised plan cases D1 to D6. Each case that held is
 covered by a row of ``signoff/euryldo.toml`` or by a run of ``make review``
 (edited copies of the netlists, ``review/run.sh``). Figures come from the
 schematic netlists, from ``signoff run signoff/euryldo.toml`` or ``make review``
@@ -24,47 +25,47 @@ Plan review
      - VREF on the input that raises OUT latches the loop at a rail.
      - serious
      - Ports REF and FB; OUT rises when FB rises.
-     - ``function_tt`` 7.2 mV; ``startup`` 9.7 to 13.8 us at every corner.
+     - ``function_tt`` 8.3 mV; ``startup`` 9.6 to 14.4 us at every corner.
    * - R1
      - The FDA's idle current reaches OUT and shifts VOUT by 90 to 230 mV at 0 mA.
      - serious
-     - The rest current is subtracted before the FDA's diode (class B), so nothing reaches OUT at rest.
-     - ``make review`` (fda_rest): FDA output 0.14 nA at tt, 0.47 nA at ff_hot. ``vout_mismatch_1v95_0ma`` 1.383 to 1.426 V, met.
+     - Both FDA halves subtract their rest current and a threshold before their output mirrors, so the outputs are off at rest.
+     - Row ``fda_rest``: 0.0001 uA at tt, 0.048 uA at ff_hot. ``vout_mismatch_1v95_0ma`` 1.384 to 1.428 V, met.
    * - R2
      - The FB pole (245 kohm and the pair's gates) costs 40 to 80 deg at 20 mA.
      - serious
      - C_ff (0.15 pF MIM) across the upper four units; loop gain by double injection at FB.
-     - ``make review``: FB-break margin at tt, 20 mA is 98.3 deg with C_ff and 74.8 deg without.
+     - ``make review``: FB-break margin at tt, 20 mA is 75.0 deg with C_ff and 57.3 deg without.
    * - R3
      - A strong-inversion pair gives 34 to 36 dB of PSRR at 10 kHz.
      - serious
      - Pair W/L = 100 in weak inversion (lvt, own well, for headroom), adaptive tail.
-     - ``psrr_10k``: 44.8 dB tt, 43.2 dB ss_hot, 46.5 dB ff_hot; ss_cold is in dropout (pending). Gm against tail current waits for the model bench.
+     - ``psrr_10k``: 43.3 dB tt, 41.7 dB ss_hot, 44.1 dB ff_hot; 33.7 dB at ss_cold, pending. Gm against tail current waits for the model bench.
    * - R4
      - A fixed 6 uA follower rings in its shunt loop and costs margin at 20 mA.
      - serious
-     - Follower bias 3 uA plus SENSEB; the shunt is a diode mirror of ratio 4, so its local loop gain is 4 with a fast inner pole.
-     - ``buffer_stability``: 11.4 % worst. ``phase_margin`` at 20 mA: about 30 deg at the gate break, pending.
+     - Flipped follower with a level-shifted shunt and a 55 kohm damping resistor; no sense share of the load (see W3 and D2).
+     - ``buffer_stability``: 0.07 % worst. ``phase_margin`` at 20 mA: 59.6 deg worst (ss_cold).
    * - R5
      - The droop is 3 to 5 V/us and the plan's FDA acts late (about 190 mV).
      - serious
-     - FDA idle 0.5 uA, K C_f = 50 pF, 16.4 uA pass idle.
-     - ``undershoot``: 366 to 429 mV, pending. With C_f opened it is 420 mV against 398 mV at tt (``make review``).
+     - C_f of 4 pF into a 4 uA common gate, 24 times into the gate and into OUT, a 3 pF Miller capacitor across the array.
+     - ``undershoot``: 181 to 239 mV, pending. With C_f opened it is 371 mV against 215 mV at tt (``make review``).
    * - R6
      - The array leaks 10 to 60 uA at ff_hot with no load and lifts VOUT.
      - serious
      - L = 0.18 um, chosen from the leakage run.
-     - ``make review`` (array_leak): 0.15 uA at ff_hot, 1.95 V, gate at VIN. ``function`` 15.3 mV at ff_hot.
+     - ``make review`` (array_leak): 0.09 uA at ff_hot, 1.95 V, gate at VIN. ``function`` 17.1 mV at ff_hot.
    * - R7
      - A 20 to 0 mA release overshoots by 0.25 to 0.35 V and no bench sees it.
      - serious
-     - ``load_step`` releases the load and prints ``overshoot_mv`` and ``release_settle_us``; 15 uA bleed. The class-B FDA does not source current on a rise.
-     - ``load_step``: 392 mV overshoot and 9.0 us to settle at tt (printed, no row).
+     - ``load_step`` releases the load; the FDA's rising half pushes the gate and OUT up (see W4).
+     - Row ``release_overshoot``: 168 to 220 mV, pending.
    * - R8
      - C_f into a PMOS diode senses VIN minus VOUT and costs 9 dB of PSRR.
      - serious
      - C_f into a common-gate NMOS referred to VSS.
-     - ``make review``: ``psrr_10k`` at tt is 44.8 dB with C_f and with C_f opened.
+     - ``make review``: ``psrr_10k`` at tt is 43.3 dB with C_f and 43.4 dB with C_f opened.
    * - R9
      - The pull-up's ro adds a supply path near 45 dB.
      - minor
@@ -74,17 +75,17 @@ Plan review
      - An ideal 20 mA sink pulls the dead output 1 V below ground at start-up.
      - minor
      - Resistive load of 1.4 V / iload in ``startup``.
-     - ``startup`` at 20 mA: 9.7 to 13.8 us.
+     - ``startup`` at 20 mA: 9.6 to 9.9 us.
    * - R11
      - The mismatch runs were budgeted at 60 to 180 CPU-minutes.
      - minor
      - 1 us ramp, 20 us window, 30 samples.
-     - Whole ``signoff run``: 26 s on 8 cores, 3 CPU-minutes.
+     - Whole ``signoff run``: 101 s on 8 cores.
    * - R12
      - The accuracy budget left out the divider ratio and counted 3 sigma.
      - minor
      - Both added.
-     - ``vout_mismatch_1v95_0ma`` met; ``vout_mismatch_1v7_20ma`` pending (ss_cold headroom).
+     - ``vout_mismatch_1v7_20ma`` 1.378 to 1.419 V and ``vout_mismatch_1v95_0ma`` 1.384 to 1.428 V, both met.
 
 Second review
 -------------
@@ -102,24 +103,115 @@ Second review
      - Breaking the loop at FB hides the C_c and FDA loops, which close through the pass gate.
      - serious
      - ``stability`` injects at FB and at the pass gate and reports the lower margin.
-     - Held: at 1 mA the FB break gives 88.6 to 90.3 deg and the gate break 3.3 to 11.1 deg. The circuit is still open (``phase_margin`` pending).
+     - Held: the gate break is the lower one at 20 mA, 59.6 to 65.1 deg against 75.0 to 78.9 deg at FB.
    * - 2
      - The Miller loop through C_c crosses far above the follower's pole.
      - serious
-     - None yet.
-     - Held: the gate-break crossover is 5.4 to 6.7 MHz at 1 mA and 29 to 37 MHz at 20 mA. Listed with ``phase_margin``.
+     - See W3 and D2.
+     - ``phase_margin`` met, 59.6 deg worst.
    * - 3
      - A PMOS follower with its well at VIN cannot take the gate to 0.70 V at ss_cold.
      - serious
-     - lvt follower in its own well and an lvt NMOS shunt; array 10 mm at L = 0.18 um.
-     - Held: with the plan's 2 mm the array gives 1.6 mA at a 0.70 V gate at ss_cold (sizing run, not kept). Now ``function`` is 35.6 mV at ss_cold; the gate floor is 0.62 V, and ``vout_mismatch_1v7_20ma`` at ss_cold stays pending.
+     - lvt follower in its own well; a level shift under the shunt; 6 mm array (see W6).
+     - ``vout_mismatch_1v7_20ma`` 1.378 V worst at ss_cold, met.
    * - 4
      - A fast supply ramp can start the reference through stray capacitance and hide a dead start-up branch.
      - serious
-     - The start-up branch needs no ramp: a weak always-on pull-up turns it on whenever NBIAS is dead.
-     - New row ``startup_held`` (VIN static, reference released from zero current) at every corner: 5.4 to 9.0 us.
+     - The start-up branch needs no ramp.
+     - Row ``startup_held`` at every corner: 0.7 to 5.6 us.
    * - 5
      - The FDA's 5 uA balanced output leg needs 1 % matching for the accuracy budget.
      - serious
-     - Rest current subtracted before the diode; no standing current at OUT.
-     - Held: a balanced 5 uA leg gave 0.2 uA of systematic error at tt, 32 mV at VOUT (sizing run, not kept). Now as R1.
+     - Rest current subtracted before the output mirrors, from separate units; no standing current at the outputs.
+     - ``fda_rest`` and ``vout_mismatch_1v95_0ma`` as in R1.
+
+The first circuit's waveforms
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with its figure
+   * - W1
+     - 0 to 20 mA at tt droops 398 mV. The FDA's 0.5 uA common gate lets its source follow VOUT.
+     - serious
+     - C_f of 4 pF into a common gate at 4 uA; the FDA sinks from the gate and from OUT. A regulated common gate was tried and dropped (doc/failures.md).
+     - ``undershoot`` 181 to 239 mV, pending; ``fda_step``: 201 to 298 uA from the gate at 4 V/us, 50 uA after 21 to 28 ns.
+   * - W2
+     - The follower lagged the amplifier output by 0.18 V at 50 ns.
+     - serious
+     - The FDA sinks from the gate on the buffer's side; the Miller capacitor moves the gate with VOUT.
+     - ``undershoot`` as in W1; ``make review``: without the Miller capacitor the step at tt loses regulation.
+   * - W3
+     - A 0.2 mA step at 1 mA rings at 6.3 MHz; the gate break gave 3 to 11 deg.
+     - serious
+     - Level-shifted flipped follower damped by a resistor; a 3 pF Miller capacitor across the array. The plan's 500 and 150 ohm gate node was not reached (6.4 to 9.0 kohm, ``buffer_step``).
+     - ``phase_margin`` 59.6 deg worst; row ``small_step``: 0.9 % worst.
+   * - W4
+     - A 20 to 0 mA release lifts VOUT to 1.79 V for 9 us.
+     - serious
+     - The FDA's rising half, sensed through its own 0.5 pF onto a biased NMOS, pushes the gate and OUT up.
+     - Row ``release_overshoot``: 168 to 220 mV, pending; ``load_step`` release settling 3.1 to 3.7 us.
+   * - W5
+     - With VREF held at 0 V the output rises to 0.94 V.
+     - serious
+     - None yet. The cause is found: the gate is held low while the reference is dead during the ramp, and at ff_hot the follower's leakage holds it 0.2 V under VIN afterwards.
+     - Row ``startup_vref_low``: 0.16 to 1.06 V, pending.
+   * - W6
+     - At ss_cold the gate floor is 0.62 V and 9 of 30 samples reach 1.340 V.
+     - serious
+     - A level shift lets the shunt's gate sit above the follower's drain; amplifier pull-down W/L = 32; 6 mm array.
+     - ``vout_mismatch_1v7_20ma`` 1.378 V worst, met; ``psrr_10k`` 33.7 dB at ss_cold, pending.
+   * - W7
+     - The leaf schematics were columns of labelled devices typed out by one script.
+     - minor
+     - Each leaf is drawn and wired in xschem and edited as the source; the script is gone.
+     - Reading the schematics; ``make`` netlists them and rejects an unconnected pin.
+
+The revised plan
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with its figure
+   * - D1
+     - A standing current at the FDA's output closes a loop near 100 MHz through C_f and the gate.
+     - serious
+     - Both halves' outputs rest off behind a 1 uA threshold.
+     - ``phase_margin`` met at 0, 1 and 20 mA; ``small_step`` 0.9 % worst; ``fda_rest`` met.
+   * - D2
+     - The gate pole must be at least 0.7 f_u0, which a diode-loaded follower reaches only with 70 to 200 uA.
+     - serious
+     - Flipped follower whose shunt gate is driven from the follower's drain, through a level shift; the Miller capacitor across the array. The sense share into the buffer was dropped (doc/failures.md).
+     - Gate-break margin 59.6 to 73.5 deg; gate-node resistance 6.4 to 9.0 kohm (``buffer_step``).
+   * - D3
+     - Standing current at every FDA node puts the quiescent current at 53 uA.
+     - serious
+     - Standing current only in the common gate, its copy and the bias replicas; outputs off.
+     - ``quiescent`` 38.8 uA at tt. The FDA's standing currents add up to about 11 uA by design, over the plan's 6 uA.
+   * - D4
+     - Current pushed into the gate on a release is absorbed by the shunt, so the release rests on OUT.
+     - serious
+     - The rising half drives both OUT and the gate.
+     - ``release_overshoot`` as in W4.
+   * - D5
+     - Every PMOS well at VIN loses 0.1 to 0.2 V of gate floor at ss_cold.
+     - serious
+     - lvt pair, follower and level shift in wells tied to their sources.
+     - ``vout_mismatch_1v7_20ma`` and ``psrr_10k`` at ss_cold as in W6.
+   * - D6
+     - A 1 ns model step rings or diverges.
+     - minor
+     - 0.1 ns step with an exponential update.
+     - ``model_agreement``, not built yet.

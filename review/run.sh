@@ -34,5 +34,6 @@ sim load_step psrr --corner tt -D netlist="$out/cf_open" --out "$out/run_cf_open
 sim stability --corner tt --at iload=0.02 --out "$out/run_stab_base"
 sim stability --corner tt --at iload=0.02 -D netlist="$out/cff_removed" --out "$out/run_cff_removed"
 sim stability --corner tt --at iload=0.02 -D netlist="$out/cm_removed" --out "$out/run_cm_removed"
+sim load_step --corner tt -D netlist="$out/cm_removed" --out "$out/run_cm_removed_step"
 sim array_leak --corner ff_hot --out "$out/run_leak"
 sim fda_step --corner tt,ff_hot --out "$out/run_fda"

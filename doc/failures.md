@@ -103,11 +103,14 @@ current, and a loop gain, that grew with load. With the resistor alone the
 margin at 20 mA fell to between -51 and +41 deg, and a share fed to the level
 shift latched the gate low (positive feedback through the shunt). The sense
 finger into the buffer was removed. The buffer's bias no longer follows the
-load, and its gate-node resistance is 6.4 to 8.3 kohm at 100 kHz (the
-`buffer_step` run), far above the 500 and 150 ohm of the plan. The loop
-through C_c is instead held by a 3 pF Miller capacitor across the array,
-which couples VOUT to the gate with no delay; without it the gate break at
-20 mA gave -48 deg.
+load, and its gate-node resistance is 6.4 to 9.0 kohm at 100 kHz (the
+`buffer_step` run), far above the 500 and 150 ohm of the plan. A 3 pF
+Miller capacitor across the array now couples VOUT to the gate with no
+delay. With the 4 mm array of that time the gate break at 20 mA gave
+-48 deg without it. In the present circuit `make review` gives 54 deg at tt
+and 20 mA without it (62 deg with it), but the 0 to 20 mA step at tt then
+loses regulation and VOUT ends at -0.82 V under the ideal sink, so the load
+step depends on this capacitor.
 
 ## FDA sense node that rang
 
@@ -121,8 +124,12 @@ from 65 to -82 deg, and the load step oscillated. A plain common gate with a
 
 With the droop threshold set 1 uA above the 4 uA rest current, mismatch
 sample 27 at 1.95 V and no load held the FDA's sinks on, and VOUT went to VIN
-at ss_cold and ff_hot. The threshold is now 2 uA (0.5 V/us of output slope),
-which costs about 35 mV of undershoot.
+at ss_cold and ff_hot. The rest current and the threshold came from
+multiplied units, which ngspice gives one mismatch draw each, and the copy
+devices were W = 2, L = 0.5. The units are now separate instances and the
+copies W = 4, L = 1, so the same 1 uA threshold holds in all 30 samples.
+The rising half's first threshold of 0.5 uA on a 2 uA rest failed the same
+way (1.362 V at ss_cold) and is now 1 uA.
 
 ## Output held by the supply ramp with VREF at 0 V
 
@@ -134,10 +141,20 @@ ff_hot the follower's leakage at -0.13 V of gate drive also holds the gate
 0.2 V under VIN once the amplifier's output is at its top, and VOUT rests at
 0.53 V. Still open (`startup_vref_low`).
 
+## FDA halves that ran into each other
+
+A voltage-mode droop sense (C_f onto the gate of a PMOS held just above its
+replica's current through 8 to 220 kohm) gave 163 to 180 mV at tt with a
+large C_f, but its exponential gain and the rising half's small dead zone
+closed a loop through the pass device at 20 mA. VOUT then swung between
+the two halves at 1 to 2 MHz and never settled. The droop half stays a
+common gate. The rising half kept the voltage-mode sense, with a 2 pF
+capacitor holding its bias and a 1 uA dead zone that mismatch cannot close.
+
 ## Rows missed after three attempts
 
 Each attempt is a change that was simulated whole. The row stays on the
-pending list with its best figure.
+pending list with its figure from `signoff run signoff/euryldo.toml`.
 
 `undershoot` (limit 150 mV):
 
@@ -145,35 +162,47 @@ pending list with its best figure.
    C_f, 24 times into the gate only: 460 mV, and the load step oscillated
    (the sense node rang, see above).
 2. Plain common gate at 4 uA, C_f of 4 pF, sinks of 24 times into both the
-   gate and OUT: 180 mV, the best stable figure, but it latched in mismatch;
-   with the 2 uA threshold it gives 217 mV at tt and 185 to 247 mV over the
-   corners (kept). Sweeps of C_f (1 to 4 pF), of the common-gate current (2
-   to 8 uA) and of the sink ratios gave 174 to 263 mV.
+   gate and OUT: 180 mV at tt, the best stable figure, but it latched in
+   mismatch with a 1 uA threshold in single-draw units. With separate units,
+   larger copy devices and the 1 uA threshold it gives 215 mV at tt and
+   181 to 239 mV over the corners (kept). Sweeps of C_f (1 to 4 pF), of the
+   common-gate current (2 to 8 uA) and of the sink ratios gave 174 to
+   263 mV.
 3. Regulated common gate with its booster loaded by 11 to 110 kohm: 133 to
-   148 mV, but after the step the FDA fired in a relaxation cycle every
-   1.2 us and held VOUT at 1.66 V, so it was not kept.
+   148 mV at tt, but after the step the FDA fired in a relaxation cycle and
+   held VOUT at 1.66 V; with the later buffer it settled at tt (194 mV) but
+   oscillated at ff_hot, so it was not kept.
+4. Voltage-mode droop sense: 163 to 180 mV at tt, with the oscillation
+   above.
 
 `release_overshoot` (limit 150 mV):
 
 1. FDA's rising half into OUT only (8 and 24 times): 393 mV. The gate could
    rise only as fast as the buffer's 6 uA pull-up allowed.
 2. Damping capacitor removed as above: 387 mV.
-3. Rising half also into the gate (24 times): 285 mV at tt, and 290 to
-   319 mV over the corners with the final threshold (kept).
+3. Rising half also into the gate (24 times), sensed through S: 291 to
+   336 mV over the corners.
+4. Rising half with its own 0.5 pF sense capacitor onto a biased NMOS: 168
+   to 220 mV over the corners (kept).
 
 `psrr_10k` at ss_cold (limit 40 dB):
 
 1. 4 mm array: 17.3 dB (OUT at 0.125 V).
 2. Amplifier pull-down W = 32, L = 1, wider level shift and follower:
    26.7 dB.
-3. 6 mm array: 32.2 dB (kept). An 8 mm array gave 34.2 dB at ss_cold but
-   41.8 dB at tt.
+3. 6 mm array: 32.2 dB; with the pull-down at W = 64, L = 2 it gives
+   33.7 dB (kept). An 8 mm array gave 34.2 dB at ss_cold but 41.8 dB at tt,
+   and a follower of W = 800 at 2 uA gave 37.0 dB but raised VOUT at ff_hot
+   with no load to 1.424 V and left 6 mV of the mismatch window, so neither
+   was kept. The array is in triode there (0.3 V across at 20 mA), so the
+   supply reaches VOUT through its output conductance.
 
 `startup_vref_low` (limit 0.2 V):
 
-1. The cause was found (above); 0.74 V at tt and 1.04 V at ff_hot.
+1. The cause was found (above); 0.77 V at tt and 1.06 V at ff_hot (kept).
 2. A start-up clamp in the buffer that pulls the gate to VIN while a weak
    detector sees NBIAS dead: no change (1.02 V at ff_hot), because the
    detector acts only from about 1 V of VIN.
 3. Follower at L = 0.5 to cut its leakage: 1.01 V at ff_hot, and PSRR at
-   ss_cold fell to 12.6 dB, so it was not kept.
+   ss_cold fell to 12.6 dB. A damping resistor switched off while NBIAS is
+   dead gave 1.23 V at tt. Neither was kept.
