@@ -29,13 +29,13 @@ Plan review
    * - R1
      - The FDA's idle current reaches OUT and shifts VOUT by 90 to 230 mV at 0 mA.
      - serious
-     - Both FDA halves subtract their rest current and a threshold before their output mirrors, so the outputs are off at rest.
-     - Row ``fda_rest``: 0.0001 uA at tt, 0.048 uA at ff_hot. ``vout_mismatch_1v95_0ma`` 1.384 to 1.428 V, met.
+     - Both FDA halves subtract their rest current and a threshold before their output mirrors, from separate units, so the outputs are off at rest.
+     - Row ``fda_rest``: 0.0001 uA at tt, 0.031 uA at ff_hot. ``vout_mismatch_1v95_0ma`` 1.381 to 1.429 V, met.
    * - R2
      - The FB pole (245 kohm and the pair's gates) costs 40 to 80 deg at 20 mA.
      - serious
      - C_ff (0.15 pF MIM) across the upper four units; loop gain by double injection at FB.
-     - ``make review``: FB-break margin at tt, 20 mA is 75.0 deg with C_ff and 57.3 deg without.
+     - ``make review``: FB-break margin at tt, 20 mA is 75.1 deg with C_ff and 57.3 deg without.
    * - R3
      - A strong-inversion pair gives 34 to 36 dB of PSRR at 10 kHz.
      - serious
@@ -45,27 +45,27 @@ Plan review
      - A fixed 6 uA follower rings in its shunt loop and costs margin at 20 mA.
      - serious
      - Flipped follower with a level-shifted shunt and a 55 kohm damping resistor; no sense share of the load (see W3 and D2).
-     - ``buffer_stability``: 0.07 % worst. ``phase_margin`` at 20 mA: 59.6 deg worst (ss_cold).
+     - ``buffer_stability``: 0.07 % worst. ``phase_margin`` at 20 mA: 59.7 deg worst (ss_cold).
    * - R5
      - The droop is 3 to 5 V/us and the plan's FDA acts late (about 190 mV).
      - serious
-     - C_f of 4 pF into a 4 uA common gate, 24 times into the gate and into OUT, a 3 pF Miller capacitor across the array.
-     - ``undershoot``: 181 to 239 mV, pending. With C_f opened it is 371 mV against 215 mV at tt (``make review``).
+     - C_f of 2 pF onto the gate of a biased PMOS sense, 24 times into the gate and into OUT, a 3 pF Miller capacitor across the array.
+     - ``undershoot``: 172 to 205 mV, pending. With C_f opened it is 371 mV against 185 mV at tt (``make review``).
    * - R6
      - The array leaks 10 to 60 uA at ff_hot with no load and lifts VOUT.
      - serious
      - L = 0.18 um, chosen from the leakage run.
-     - ``make review`` (array_leak): 0.09 uA at ff_hot, 1.95 V, gate at VIN. ``function`` 17.1 mV at ff_hot.
+     - ``make review`` (array_leak): 0.09 uA at ff_hot, 1.95 V, gate at VIN. ``function`` 17.0 mV at ff_hot.
    * - R7
      - A 20 to 0 mA release overshoots by 0.25 to 0.35 V and no bench sees it.
      - serious
      - ``load_step`` releases the load; the FDA's rising half pushes the gate and OUT up (see W4).
-     - Row ``release_overshoot``: 168 to 220 mV, pending.
+     - Row ``release_overshoot``: 169 to 221 mV, pending.
    * - R8
      - C_f into a PMOS diode senses VIN minus VOUT and costs 9 dB of PSRR.
      - serious
-     - C_f into a common-gate NMOS referred to VSS.
-     - ``make review``: ``psrr_10k`` at tt is 43.3 dB with C_f and 43.4 dB with C_f opened.
+     - The droop sense now couples C_f onto a PMOS gate referred to VIN, which the plan avoided, but its output is off at rest, so small supply ripple does not reach the gate.
+     - ``make review``: ``psrr_10k`` at tt is 43.3 dB with C_f and with C_f opened.
    * - R9
      - The pull-up's ro adds a supply path near 45 dB.
      - minor
@@ -75,17 +75,17 @@ Plan review
      - An ideal 20 mA sink pulls the dead output 1 V below ground at start-up.
      - minor
      - Resistive load of 1.4 V / iload in ``startup``.
-     - ``startup`` at 20 mA: 9.6 to 9.9 us.
+     - ``startup`` at 20 mA: 9.6 to 10.0 us.
    * - R11
      - The mismatch runs were budgeted at 60 to 180 CPU-minutes.
      - minor
      - 1 us ramp, 20 us window, 30 samples.
-     - Whole ``signoff run``: 101 s on 8 cores.
+     - Whole ``signoff run``: 82 s on 8 cores.
    * - R12
      - The accuracy budget left out the divider ratio and counted 3 sigma.
      - minor
      - Both added.
-     - ``vout_mismatch_1v7_20ma`` 1.378 to 1.419 V and ``vout_mismatch_1v95_0ma`` 1.384 to 1.428 V, both met.
+     - ``vout_mismatch_1v7_20ma`` 1.375 to 1.421 V and ``vout_mismatch_1v95_0ma`` 1.381 to 1.429 V, both met.
 
 Second review
 -------------
@@ -103,22 +103,22 @@ Second review
      - Breaking the loop at FB hides the C_c and FDA loops, which close through the pass gate.
      - serious
      - ``stability`` injects at FB and at the pass gate and reports the lower margin.
-     - Held: the gate break is the lower one at 20 mA, 59.6 to 65.1 deg against 75.0 to 78.9 deg at FB.
+     - Held: the gate break is the lower one at 20 mA, 59.7 to 64.8 deg against 75.1 to 78.8 deg at FB.
    * - 2
      - The Miller loop through C_c crosses far above the follower's pole.
      - serious
      - See W3 and D2.
-     - ``phase_margin`` met, 59.6 deg worst.
+     - ``phase_margin`` met, 59.7 deg worst.
    * - 3
      - A PMOS follower with its well at VIN cannot take the gate to 0.70 V at ss_cold.
      - serious
      - lvt follower in its own well; a level shift under the shunt; 6 mm array (see W6).
-     - ``vout_mismatch_1v7_20ma`` 1.378 V worst at ss_cold, met.
+     - ``vout_mismatch_1v7_20ma`` 1.375 V worst at ss_cold, met.
    * - 4
      - A fast supply ramp can start the reference through stray capacitance and hide a dead start-up branch.
      - serious
      - The start-up branch needs no ramp.
-     - Row ``startup_held`` at every corner: 0.7 to 5.6 us.
+     - Row ``startup_held`` at every corner: 0.7 to 8.9 us.
    * - 5
      - The FDA's 5 uA balanced output leg needs 1 % matching for the accuracy budget.
      - serious
@@ -140,8 +140,8 @@ The first circuit's waveforms
    * - W1
      - 0 to 20 mA at tt droops 398 mV. The FDA's 0.5 uA common gate lets its source follow VOUT.
      - serious
-     - C_f of 4 pF into a common gate at 4 uA; the FDA sinks from the gate and from OUT. A regulated common gate was tried and dropped (doc/failures.md).
-     - ``undershoot`` 181 to 239 mV, pending; ``fda_step``: 201 to 298 uA from the gate at 4 V/us, 50 uA after 21 to 28 ns.
+     - C_f of 2 pF onto the gate of a biased PMOS sense; the FDA sinks from the gate and from OUT. Common-gate and regulated common-gate senses were tried and dropped (doc/failures.md).
+     - ``undershoot`` 172 to 205 mV, pending; ``fda_step``: 265 to 393 uA from the gate at 4 V/us, 50 uA after 25 to 28 ns.
    * - W2
      - The follower lagged the amplifier output by 0.18 V at 50 ns.
      - serious
@@ -151,12 +151,12 @@ The first circuit's waveforms
      - A 0.2 mA step at 1 mA rings at 6.3 MHz; the gate break gave 3 to 11 deg.
      - serious
      - Level-shifted flipped follower damped by a resistor; a 3 pF Miller capacitor across the array. The plan's 500 and 150 ohm gate node was not reached (6.4 to 9.0 kohm, ``buffer_step``).
-     - ``phase_margin`` 59.6 deg worst; row ``small_step``: 0.9 % worst.
+     - ``phase_margin`` 59.7 deg worst; row ``small_step``: 0.9 % worst.
    * - W4
      - A 20 to 0 mA release lifts VOUT to 1.79 V for 9 us.
      - serious
      - The FDA's rising half, sensed through its own 0.5 pF onto a biased NMOS, pushes the gate and OUT up.
-     - Row ``release_overshoot``: 168 to 220 mV, pending; ``load_step`` release settling 3.1 to 3.7 us.
+     - Row ``release_overshoot``: 169 to 221 mV, pending; ``load_step`` release settling 3.1 to 3.7 us.
    * - W5
      - With VREF held at 0 V the output rises to 0.94 V.
      - serious
@@ -166,7 +166,7 @@ The first circuit's waveforms
      - At ss_cold the gate floor is 0.62 V and 9 of 30 samples reach 1.340 V.
      - serious
      - A level shift lets the shunt's gate sit above the follower's drain; amplifier pull-down W/L = 32; 6 mm array.
-     - ``vout_mismatch_1v7_20ma`` 1.378 V worst, met; ``psrr_10k`` 33.7 dB at ss_cold, pending.
+     - ``vout_mismatch_1v7_20ma`` 1.375 V worst, met; ``psrr_10k`` 33.7 dB at ss_cold, pending.
    * - W7
      - The leaf schematics were columns of labelled devices typed out by one script.
      - minor
@@ -193,13 +193,13 @@ The revised plan
    * - D2
      - The gate pole must be at least 0.7 f_u0, which a diode-loaded follower reaches only with 70 to 200 uA.
      - serious
-     - Flipped follower whose shunt gate is driven from the follower's drain, through a level shift; the Miller capacitor across the array. The sense share into the buffer was dropped (doc/failures.md).
-     - Gate-break margin 59.6 to 73.5 deg; gate-node resistance 6.4 to 9.0 kohm (``buffer_step``).
+     - Flipped follower whose shunt gate is driven from the follower's drain, through a level shift; the Miller capacitor across the array. The sense share into the buffer was dropped (doc/failures.md). Without the Miller capacitor the gate break at tt and 20 mA gives 55.0 deg, but the load step loses regulation (``make review``).
+     - Gate-break margin 59.7 to 73.4 deg; gate-node resistance 6.4 to 9.0 kohm (``buffer_step``).
    * - D3
      - Standing current at every FDA node puts the quiescent current at 53 uA.
      - serious
-     - Standing current only in the common gate, its copy and the bias replicas; outputs off.
-     - ``quiescent`` 38.8 uA at tt. The FDA's standing currents add up to about 11 uA by design, over the plan's 6 uA.
+     - Standing current only in the two sense devices and their replicas; outputs off.
+     - ``quiescent`` 35.1 uA at tt. The FDA's standing currents add up to about 7 uA by design, over the plan's 6 uA.
    * - D4
      - Current pushed into the gate on a release is absorbed by the shunt, so the release rests on OUT.
      - serious

@@ -14,7 +14,7 @@ variant() {
 
 # C_f opened: the FDA's capacitor leaves the circuit
 variant cf_open
-sed -i '/^XC1 VOUT S /d' "$out/cf_open/euryldo_fda.spice"
+sed -i '/^XC1 VOUT SP /d' "$out/cf_open/euryldo_fda.spice"
 
 # C_ff removed from the divider
 variant cff_removed

@@ -5,25 +5,10 @@ V {}
 S {}
 E {}
 T {euryldo_fda: fast detector amplifier} -280 -780 0 0 0.6 0.6 {}
-T {common-gate bias} -100 -660 0 0 0.4 0.4 {}
-T {common gate} 260 -660 0 0 0.4 0.4 {}
+T {droop sense} 60 -660 0 0 0.4 0.4 {}
 T {droop path} 700 -660 0 0 0.4 0.4 {}
 T {rise path} 980 -660 0 0 0.4 0.4 {}
 T {sinks and sources} 1520 -660 0 0 0.4 0.4 {}
-T {sense capacitor} 30 -180 0 0 0.4 0.4 {}
-T {About 4 pF, which turns
-each V/us of output slope
-into 4 uA.} 175 -110 0 0 0.2 0.2 {}
-T {Replica of one Mcg unit.
-It holds S at the Vgs of Mrd.} -200 -210 0 0 0.2 0.2 {}
-T {Eight units at the density
-of the replica keep S at R,
-with 4 uA from eight separate
-units of Ms.} 360 -200 0 0 0.2 0.2 {}
-T {Ten separate units, 5 uA against the 4 uA
-at rest, keep N1 low until the droop current
-passes 1 uA (0.25 V/us). Separate units let
-their mismatch average, which sets the margin.} 800 260 0 0 0.2 0.2 {}
 T {Short channels keep the gate load on N1 small,
 so the sinks turn on within a few ns. L = 0.18
 keeps their leakage at ff_hot under 0.03 uA.
@@ -44,61 +29,63 @@ T {About 65 kohm with the 0.5 pF
 of C2. SN follows a rise faster
 than about 30 ns and returns
 to BN after it.} 1190 0 0 0 0.2 0.2 {}
+T {Replica of one Mo unit
+at 0.5 uA.} -200 -440 0 0 0.2 0.2 {}
+T {About 4 pF holds B to VIN
+at the frequencies of a droop,
+so SP sees Rb to a quiet bias.} 240 -520 0 0 0.2 0.2 {}
+T {About 28 kohm with C1 gives a 56 ns time
+constant. A fall faster than about 0.25 V/us
+lifts the current of Mo past the threshold,
+and a slower one does not.} 200 -300 0 0 0.2 0.2 {}
+T {About 2 pF couples a falling
+VOUT onto the gates of Mo.} 200 -80 0 0 0.2 0.2 {}
+T {4 uA at rest, rising
+exponentially as SP falls.} 560 -440 0 0 0.2 0.2 {}
+T {Twelve separate units, 6 uA against the 4 uA of Mo
+at rest, keep N1 low with margin for mismatch. Mo
+passes them once SP has fallen about 14 mV. Separate
+units let their mismatch average.} 800 260 0 0 0.2 0.2 {}
 N -280 -560 0 -560 {lab=VIN}
-N 0 -560 320 -560 {lab=VIN}
-N 320 -560 760 -560 {lab=VIN}
+N 0 -560 200 -560 {lab=VIN}
+N 200 -560 760 -560 {lab=VIN}
 N 760 -560 960 -560 {lab=VIN}
 N 960 -560 1160 -560 {lab=VIN}
 N 1160 -560 1560 -560 {lab=VIN}
 N 1560 -560 1760 -560 {lab=VIN}
-N -280 240 0 240 {lab=VSS}
-N 0 240 320 240 {lab=VSS}
-N 320 240 760 240 {lab=VSS}
+N -280 240 760 240 {lab=VSS}
 N 760 240 960 240 {lab=VSS}
 N 960 240 1560 240 {lab=VSS}
 N 1560 240 1760 240 {lab=VSS}
+N 200 -560 200 -480 {lab=VIN}
+N 40 -480 80 -480 {lab=B}
+N 80 -480 80 -420 {lab=B}
+N 80 -420 0 -420 {lab=B}
+N 0 -450 0 -420 {lab=B}
+N 0 -420 0 -360 {lab=B}
+N 0 -360 0 -270 {lab=B}
+N 0 -360 200 -360 {lab=B}
+N 200 -360 330 -360 {lab=B}
+N 200 -420 200 -360 {lab=B}
+N 0 -240 0 -210 {lab=VSS}
+N 0 -210 0 -180 {lab=VSS}
+N -40 -240 -80 -240 {lab=NBIAS}
+N 360 -340 360 -320 {lab=VSS}
+N 390 -360 520 -360 {lab=SP}
+N 160 20 520 20 {lab=SP}
+N 520 20 520 -360 {lab=SP}
+N 520 -360 520 -480 {lab=SP}
+N 520 -480 720 -480 {lab=SP}
 N 0 -480 0 -510 {lab=VIN}
-N 0 160 0 190 {lab=VSS}
 N 0 -510 0 -560 {lab=VIN}
-N 0 190 0 240 {lab=VSS}
-N -280 -480 -40 -480 {lab=PBIAS}
-N 0 -450 0 -390 {lab=G}
-N 0 -390 0 -330 {lab=G}
-N 0 -330 0 -270 {lab=G}
-N 80 -240 80 -330 {lab=G}
-N 80 -330 0 -330 {lab=G}
-N 0 -210 0 20 {lab=R}
-N 0 20 0 80 {lab=R}
-N 0 80 0 130 {lab=R}
-N 40 160 40 80 {lab=R}
-N 40 80 0 80 {lab=R}
-N 0 -240 -140 -240 {lab=VSS}
-N 320 -480 320 -510 {lab=VIN}
-N 320 160 320 190 {lab=VSS}
-N 320 -510 320 -560 {lab=VIN}
-N 320 190 320 240 {lab=VSS}
-N 40 -240 80 -240 {lab=G}
-N 80 -240 280 -240 {lab=G}
-N 320 -450 320 -400 {lab=D}
-N 320 -400 320 -340 {lab=D}
-N 320 -340 320 -270 {lab=D}
-N 400 -480 400 -400 {lab=D}
-N 400 -400 320 -400 {lab=D}
-N 320 -210 320 -60 {lab=S}
-N 320 -60 320 20 {lab=S}
-N 320 20 320 130 {lab=S}
-N 320 -240 460 -240 {lab=VSS}
 N -280 -120 160 -120 {lab=VOUT}
 N 160 -120 160 -40 {lab=VOUT}
-N 160 20 320 20 {lab=S}
 N 760 -480 760 -510 {lab=VIN}
 N 760 160 760 190 {lab=VSS}
 N 960 160 960 190 {lab=VSS}
 N 760 -510 760 -560 {lab=VIN}
 N 760 190 760 240 {lab=VSS}
 N 960 190 960 240 {lab=VSS}
-N 360 -480 400 -480 {lab=D}
-N 400 -480 720 -480 {lab=D}
 N 760 -450 760 -120 {lab=N1}
 N 760 -120 760 60 {lab=N1}
 N 760 60 760 130 {lab=N1}
@@ -161,15 +148,13 @@ C {iopin.sym} 1920 -160 0 0 {name=p4 lab=GATE}
 C {iopin.sym} 1920 -40 0 0 {name=p5 lab=OUT}
 C {iopin.sym} -280 80 0 1 {name=p6 lab=NBIAS}
 C {iopin.sym} -280 -480 0 1 {name=p7 lab=PBIAS}
-C {sky130_fd_pr/pfet_01v8.sym} -20 -480 0 0 {name=Mrl W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 20 -240 0 1 {name=Mrep W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 20 160 0 1 {name=Mrd W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 340 -480 0 1 {name=Mpd W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 0 {name=Mcg W=4 L=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 300 160 0 0 {name=Ms[7:0] W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -10 0 0 {name=C1 W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 740 -480 0 0 {name=Mp2 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 740 160 0 0 {name=Msub[9:0] W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -10 0 0 {name=C1 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 20 -480 0 1 {name=Mpr W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -20 -240 0 0 {name=Mbs W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -450 0 0 {name=Cb W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 -360 1 1 {name=Rb L=25 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 740 -480 0 0 {name=Mo[7:0] W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 160 0 0 {name=Msub[11:0] W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 980 160 0 1 {name=Mn1 W=1 L=0.18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 940 -480 0 0 {name=Mpsub[5:0] W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -480 0 1 {name=Mp3 W=1 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -177,13 +162,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 1540 -480 0 0 {name=Mp5 W=1 L=0.18 nf=1 mult=24 m
 C {sky130_fd_pr/nfet_01v8.sym} 1540 160 0 0 {name=Mn2 W=1 L=0.18 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1740 -480 0 0 {name=Mp4 W=1 L=0.18 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 160 0 0 {name=Mn3 W=1 L=0.18 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -140 -240 0 0 {name=l1 lab=VSS}
-C {lab_wire.sym} 0 -390 0 0 {name=l2 lab=G}
-C {lab_wire.sym} 0 20 0 0 {name=l3 lab=R}
-C {lab_pin.sym} 460 -240 0 1 {name=l4 lab=VSS}
-C {lab_pin.sym} 280 160 0 0 {name=l5 lab=NBIAS}
-C {lab_wire.sym} 320 -340 0 0 {name=l6 lab=D}
-C {lab_wire.sym} 320 -60 0 0 {name=l7 lab=S}
 C {lab_pin.sym} 720 160 0 0 {name=l8 lab=NBIAS}
 C {lab_wire.sym} 760 -120 0 0 {name=l9 lab=N1}
 C {lab_pin.sym} 920 -480 0 0 {name=l10 lab=PBIAS}
@@ -202,3 +180,8 @@ C {lab_pin.sym} 1300 -260 0 0 {name=l16 lab=VOUT}
 C {lab_wire.sym} 1070 -100 0 0 {name=l17 lab=BN}
 C {lab_wire.sym} 1340 -100 0 0 {name=l18 lab=SN}
 C {lab_wire.sym} 1400 -280 0 0 {name=l19 lab=N3}
+C {lab_wire.sym} 260 -360 0 0 {name=l1 lab=B}
+C {lab_wire.sym} 520 -200 0 0 {name=l2 lab=SP}
+C {lab_pin.sym} -80 -240 0 0 {name=l3 lab=NBIAS}
+C {lab_pin.sym} 0 -180 0 0 {name=l4 lab=VSS}
+C {lab_pin.sym} 360 -320 0 0 {name=l5 lab=VSS}

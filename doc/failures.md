@@ -78,9 +78,9 @@ as it now stands come from `signoff run signoff/euryldo.toml` (README).
 With a 4 mm array the gate needs 0.54 V at ss_cold and 20 mA. The amplifier's
 output then sat at 0.125 V with its W/L = 8 pull-down in triode, so the loop
 gain collapsed and PSRR at 10 kHz was 17.3 dB there. The pull-down and its
-mirror are now W = 32, L = 1 (the same area), the level shift under the
-shunt is wider and the array is 6 mm, which puts the gate at 0.58 V and OUT
-at 0.18 V. PSRR at ss_cold is still short, see below.
+mirror are now W = 64, L = 2 (W/L = 32, with the length kept for gain), the
+level shift under the shunt is wider and the array is 6 mm, which puts the
+gate at 0.58 V and OUT at 0.18 V. PSRR at ss_cold is still short, see below.
 
 ## Shunt gate too low for the follower
 
@@ -107,10 +107,10 @@ load, and its gate-node resistance is 6.4 to 9.0 kohm at 100 kHz (the
 `buffer_step` run), far above the 500 and 150 ohm of the plan. A 3 pF
 Miller capacitor across the array now couples VOUT to the gate with no
 delay. With the 4 mm array of that time the gate break at 20 mA gave
--48 deg without it. In the present circuit `make review` gives 54 deg at tt
+-48 deg without it. In the present circuit `make review` gives 55 deg at tt
 and 20 mA without it (62 deg with it), but the 0 to 20 mA step at tt then
-loses regulation and VOUT ends at -0.82 V under the ideal sink, so the load
-step depends on this capacitor.
+loses regulation and VOUT ends at 1.57 V, so the load step depends on this
+capacitor.
 
 ## FDA sense node that rang
 
@@ -118,18 +118,18 @@ A regulated common gate whose booster was loaded by a current source had an
 input of 0.3 kohm at 100 kHz that rose as an inductance to 14 kohm at 30 MHz.
 With C_f it resonated near the 20 mA crossover, the gate-break margin fell
 from 65 to -82 deg, and the load step oscillated. A plain common gate with a
-4 uA rest current replaced it.
+4 uA rest current replaced it, and later a voltage-mode sense (below).
 
 ## FDA turned on by mismatch
 
 With the droop threshold set 1 uA above the 4 uA rest current, mismatch
 sample 27 at 1.95 V and no load held the FDA's sinks on, and VOUT went to VIN
 at ss_cold and ff_hot. The rest current and the threshold came from
-multiplied units, which ngspice gives one mismatch draw each, and the copy
-devices were W = 2, L = 0.5. The units are now separate instances and the
-copies W = 4, L = 1, so the same 1 uA threshold holds in all 30 samples.
-The rising half's first threshold of 0.5 uA on a 2 uA rest failed the same
-way (1.362 V at ss_cold) and is now 1 uA.
+multiplied units, which ngspice gives one mismatch draw each. Every unit
+that sets a rest current or a threshold is now a separate instance, and the
+droop half's threshold is 2 uA on a 4 uA rest. The rising half's first
+threshold of 0.5 uA on a 2 uA rest failed the same way (1.362 V at ss_cold)
+and is now 1 uA.
 
 ## Output held by the supply ramp with VREF at 0 V
 
@@ -147,9 +147,13 @@ A voltage-mode droop sense (C_f onto the gate of a PMOS held just above its
 replica's current through 8 to 220 kohm) gave 163 to 180 mV at tt with a
 large C_f, but its exponential gain and the rising half's small dead zone
 closed a loop through the pass device at 20 mA. VOUT then swung between
-the two halves at 1 to 2 MHz and never settled. The droop half stays a
-common gate. The rising half kept the voltage-mode sense, with a 2 pF
-capacitor holding its bias and a 1 uA dead zone that mismatch cannot close.
+the two halves at 1 to 2 MHz and never settled. Both halves now use such a
+sense, each with a capacitor that holds its bias still, a dead zone that
+mismatch cannot close, and a coupling weak enough that no such loop forms
+at any corner. A droop sense with too long a time constant (8 mV of
+threshold over 134 ns, 0.06 V/us) also fired while VOUT fell back after a
+release and held it high; 28 kohm and a 2 uA threshold put it near
+0.25 V/us.
 
 ## Rows missed after three attempts
 
@@ -162,18 +166,23 @@ pending list with its figure from `signoff run signoff/euryldo.toml`.
    C_f, 24 times into the gate only: 460 mV, and the load step oscillated
    (the sense node rang, see above).
 2. Plain common gate at 4 uA, C_f of 4 pF, sinks of 24 times into both the
-   gate and OUT: 180 mV at tt, the best stable figure, but it latched in
-   mismatch with a 1 uA threshold in single-draw units. With separate units,
-   larger copy devices and the 1 uA threshold it gives 215 mV at tt and
-   181 to 239 mV over the corners (kept). Sweeps of C_f (1 to 4 pF), of the
-   common-gate current (2 to 8 uA) and of the sink ratios gave 174 to
-   263 mV.
+   gate and OUT: 180 mV at tt, but it latched in mismatch with a 1 uA
+   threshold in single-draw units. With separate units and larger copy
+   devices it gives 181 to 239 mV over the corners. The common gate's
+   8.7 kohm with C_f delays the FDA by about 20 ns. Sweeps of C_f (1 to
+   4 pF), of the common-gate current (2 to 8 uA) and of the sink ratios gave
+   174 to 263 mV.
 3. Regulated common gate with its booster loaded by 11 to 110 kohm: 133 to
    148 mV at tt, but after the step the FDA fired in a relaxation cycle and
    held VOUT at 1.66 V; with the later buffer it settled at tt (194 mV) but
    oscillated at ff_hot, so it was not kept.
-4. Voltage-mode droop sense: 163 to 180 mV at tt, with the oscillation
-   above.
+4. Voltage-mode droop sense with a strong coupling (4 pF, up to 220 kohm):
+   163 to 180 mV at tt, but it oscillated against the rising half (see
+   above).
+5. Voltage-mode droop sense with 2 pF, 28 kohm to a bias held by 4 pF, and a
+   2 uA threshold on a 4 uA rest: 172 to 205 mV over the corners (kept).
+   Wider sense devices with 4 pF and 13 kohm gave 166 mV at tt but 214 mV
+   at ss_cold.
 
 `release_overshoot` (limit 150 mV):
 
@@ -182,8 +191,8 @@ pending list with its figure from `signoff run signoff/euryldo.toml`.
 2. Damping capacitor removed as above: 387 mV.
 3. Rising half also into the gate (24 times), sensed through S: 291 to
    336 mV over the corners.
-4. Rising half with its own 0.5 pF sense capacitor onto a biased NMOS: 168
-   to 220 mV over the corners (kept).
+4. Rising half with its own 0.5 pF sense capacitor onto a biased NMOS: 169
+   to 221 mV over the corners (kept).
 
 `psrr_10k` at ss_cold (limit 40 dB):
 
