@@ -160,7 +160,7 @@ The first circuit's waveforms
    * - W5
      - With VREF held at 0 V the output rises to 0.94 V.
      - serious
-     - None yet. The cause is found: the gate is held low while the reference is dead during the ramp, and at ff_hot the follower's leakage holds it 0.2 V under VIN afterwards.
+     - None yet. The cause is found: while the reference is dead during the ramp nothing drives the gate or loads VOUT, and the array conducts with the gate floating; at ff_hot the follower's leakage holds the gate 0.2 V under VIN afterwards.
      - Row ``startup_vref_low``: 0.16 to 1.06 V, pending.
    * - W6
      - At ss_cold the gate floor is 0.62 V and 9 of 30 samples reach 1.340 V.

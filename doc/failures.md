@@ -133,13 +133,17 @@ and is now 1 uA.
 
 ## Output held by the supply ramp with VREF at 0 V
 
-With VREF held at 0 V the output still rose to 0.74 V (tt) and 1.04 V
+With VREF held at 0 V the output still rose to 0.77 V (tt) and 1.06 V
 (ff_hot) while VIN ramped. Below about 1.1 V of VIN the reference is not yet
-running, and the follower's path into its damping resistor and the gate's
-capacitance to VOUT hold the gate near ground, so the array conducts. At
-ff_hot the follower's leakage at -0.13 V of gate drive also holds the gate
-0.2 V under VIN once the amplifier's output is at its top, and VOUT rests at
-0.53 V. Still open (`startup_vref_low`).
+running, so nothing drives the gate and nothing loads VOUT. The gate floats
+on its capacitances, about 0.33 V under VIN at ff_hot when VIN is 0.78 V,
+and the array then passes 23 uA into 100 pF (a run with the device currents
+saved; the follower carried 0.09 uA and the shunt 7 nA, so neither pulls
+the gate down). Removing the damping resistor's path, the Miller capacitor
+or the FDA's sinks one at a time left the peak within 3 mV. At ff_hot the
+follower's leakage at -0.13 V of gate drive also holds the gate 0.2 V under
+VIN once the amplifier's output is at its top, and VOUT rests near 0.55 V.
+Still open (`startup_vref_low`).
 
 ## FDA halves that ran into each other
 
