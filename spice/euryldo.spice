@@ -11,6 +11,12 @@ xbuf VIN VSS OUT GATE_BUF NBIAS PBIAS euryldo_buf
 xfda VIN VSS VOUT GATE_BUF OUT NBIAS PBIAS euryldo_fda
 xpass VIN GATE_ARRAY VOUT TAIL euryldo_pass
 xdiv VOUT FB_DIV VSS NBIAS euryldo_div
+* Wires between blocks, which no drawn block's extraction holds: estimated.
+* OUT runs from the amplifier to the buffer's input and the FDA, about 60 um.
+CwOUT OUT VSS 50f
+* GATE runs from the buffer and the FDA to the pass array's gate bus, about
+* 150 um of wide metal beside the array.
+CwGATE GATE_BUF VSS 150f
 .ends euryldo_core
 
 .subckt euryldo VIN VSS VREF VOUT

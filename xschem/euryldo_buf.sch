@@ -27,8 +27,6 @@ shunt needs 0.5 V at ss_cold.} 920 160 0 0 0.2 0.2 {}
 T {A short lvt shunt keeps the gate small
 and the Y pole far above the shunt
 loop's crossover.} 1240 10 0 0 0.2 0.2 {}
-T {Estimated follower well and
-wire to the pass array.} 1320 -290 0 0 0.2 0.2 {}
 N 40 -420 400 -420 {lab=VIN}
 N 400 -420 900 -420 {lab=VIN}
 N 40 240 400 240 {lab=VSS}
@@ -82,7 +80,6 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 560 100 2 1 {name=R1 L=50 mult=1 model=res
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 100 0 0 {name=M6 W=80 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -300 0 0 {name=M7 W=2 L=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 -60 0 0 {name=M4 W=20 L=0.15 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
-C {parax_cap.sym} 1300 -200 0 0 {name=C1 gnd=VSS value=300f m=1}
 C {lab_pin.sym} 820 -300 0 0 {name=l1 lab=PBIAS}
 C {lab_wire.sym} 720 -20 0 0 {name=l2 lab=X}
 C {lab_wire.sym} 1080 -60 0 0 {name=l3 lab=Y}

@@ -26,8 +26,6 @@ T {Two units mirror C at a ratio of 2,
 and W/L = 10 keeps the pull-up
 from clipping below the tail.} 1370 -720 0 0 0.2 0.2 {}
 T {12 pF} 1660 -240 0 0 0.2 0.2 {}
-T {Estimated wire from OUT
-to the buf and fda cells.} 1400 -300 0 0 0.2 0.2 {}
 T {not used in this cell} -90 -330 0 0 0.2 0.2 {}
 N -120 -780 80 -780 {lab=VIN}
 N 80 -780 1080 -780 {lab=VIN}
@@ -109,7 +107,6 @@ N 1640 -380 1800 -380 {lab=OUT}
 N 1640 -380 1640 -320 {lab=OUT}
 N 1640 -260 1640 -200 {lab=CC}
 N 1640 -200 1800 -200 {lab=CC}
-N 1480 -380 1480 -350 {lab=OUT}
 C {iopin.sym} -120 -780 0 1 {name=p1 lab=VIN}
 C {iopin.sym} -120 -20 0 1 {name=p2 lab=VSS}
 C {iopin.sym} -120 -480 0 1 {name=p3 lab=REF}
@@ -132,7 +129,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 100 -700 0 1 {name=M10 W=20 L=2 nf=1 mult=1 model
 C {sky130_fd_pr/pfet_01v8.sym} 1060 -700 0 0 {name=M11 W=20 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 -700 0 0 {name=M12 W=20 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 -290 0 0 {name=C1 W=76 L=76 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {parax_cap.sym} 1480 -340 0 0 {name=C2 gnd=VSS value=50f m=1}
 C {lab_wire.sym} 80 -400 0 0 {name=l1 lab=C}
 C {lab_wire.sym} 640 -540 0 0 {name=l2 lab=PBIAS}
 C {lab_pin.sym} 500 -590 0 0 {name=l3 lab=VIN}

@@ -39,7 +39,12 @@ constant. A fall faster than about 0.25 V/us
 lifts the current of Mo past the threshold,
 and a slower one does not.} 200 -300 0 0 0.2 0.2 {}
 T {About 2 pF couples a falling
-VOUT onto the gates of Mo.} 200 -80 0 0 0.2 0.2 {}
+VOUT onto the gates of Mo.
+MIM bottom plate (c1) on VOUT,
+where its substrate capacitance
+costs nothing; top plate on SP.
+C2 likewise, and Cb has its
+bottom plate on VIN.} 200 -80 0 0 0.2 0.2 {}
 T {4 uA at rest, rising
 exponentially as SP falls.} 560 -440 0 0 0.2 0.2 {}
 T {Twelve separate units, 6 uA against the 4 uA of Mo
@@ -148,10 +153,10 @@ C {iopin.sym} 1920 -160 0 0 {name=p4 lab=GATE}
 C {iopin.sym} 1920 -40 0 0 {name=p5 lab=OUT}
 C {iopin.sym} -280 80 0 1 {name=p6 lab=NBIAS}
 C {iopin.sym} -280 -480 0 1 {name=p7 lab=PBIAS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -10 0 0 {name=C1 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -10 2 0 {name=C1 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 20 -480 0 1 {name=Mpr W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -240 0 0 {name=Mbs W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -450 0 0 {name=Cb W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -450 2 0 {name=Cb W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 360 -360 1 1 {name=Rb L=25 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 740 -480 0 0 {name=Mo[7:0] W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 740 160 0 0 {name=Msub[11:0] W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -171,7 +176,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1020 -240 0 1 {name=Mbp W=2 L=4 nf=1 mult=1 model
 C {sky130_fd_pr/nfet_01v8.sym} 1020 -100 0 1 {name=Mnr W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -50 0 0 {name=Cbn W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -100 1 1 {name=Rn L=60 mult=1 model=res_high_po_0p35 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -210 0 0 {name=C2 W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -210 2 0 {name=C2 W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 -100 0 0 {name=Mon[3:0] W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 -290 0 0 {name=l11 lab=VIN}
 C {lab_pin.sym} 1040 -240 0 1 {name=l14 lab=PBIAS}
