@@ -4,12 +4,16 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := euryldo_bias euryldo_ea euryldo_buf euryldo_fda euryldo_pass euryldo_div
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DRAWN := euryldo_ea euryldo_buf euryldo_fda
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists test test-measure review clean
+.PHONY: all netlists layout plots test test-measure review clean
 
-all: netlists
+all: netlists layout
 	signoff sim signoff/euryldo.toml load_step --corner tt | grep -E 'undershoot_mv'
 
 netlists: $(NETLISTS)
@@ -21,10 +25,23 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no netlist for $*, see build/netlist/$*.log"; exit 1; }
 	@! grep -qE '\<net[0-9]+\>' $@ || { echo "unconnected pin in xschem/$*.sch (net<n> in its netlist)"; rm -f $@; exit 1; }
 
+layout: $(LAYOUTS)
+
+# Magic exits 0 after a Tcl error, so the GDS itself is checked
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "no layout for $*, see build/layout/$*.log"; exit 1; }
+
+# README pictures of the drawn blocks, from the built GDS (committed PNGs)
+plots: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout doc
+
 test-measure:
 	$(PYTHON) tests/measure.py
 
-test: netlists test-measure
+test: netlists layout test-measure
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 # Design-review runs on edited copies of the netlists (doc/design_review.rst)
