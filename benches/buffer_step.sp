@@ -24,7 +24,7 @@ xbuf_z vin 0 in_z gate_z nbias pbias euryldo_buf
 xpass_z vin gate_z vout_z tail_z euryldo_pass
 vout_z vout_z 0 1.4
 vtail_z tail_z 0 1.1
-bservo_z nservo_z 0 v = min(max(0.9 + 1e4*(i(vout_z) - {zload} - 16u), 0), {vdd})
+bservo_z nservo_z 0 v = min(max(0.9 + 1e6*(i(vout_z) - {zload} - 16u), 0), {vdd})
 rservo_z nservo_z in_z 1meg
 chold_z in_z 0 1
 iinj 0 gate_z dc 0 ac 1

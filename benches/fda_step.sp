@@ -2,7 +2,7 @@
 .param iload=0
 .include ../spice/euryldo.spice
 
-vsup sup 0 pwl(0 0 1u {vdd})
+vsup sup 0 dc {vdd}
 rsup sup vin_l 0.2
 lsup vin_l vin 1n
 
@@ -15,7 +15,7 @@ vout_meter out_f out 0
 xbuf vin 0 in gate nbias pbias euryldo_buf
 xpass vin gate vout tail euryldo_pass
 vtail tail 0 1.1
-bservo nservo 0 v = min(max(0.9 + 1e5*(i(vsense) - 16u), 0), {vdd})
+bservo nservo 0 v = min(max(0.9 + 1e5*(-i(vsense) - 16u), 0), {vdd})
 rservo nservo in 1meg
 chold in 0 1u
 

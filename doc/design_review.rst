@@ -141,7 +141,7 @@ The first circuit's waveforms
      - 0 to 20 mA at tt droops 398 mV. The FDA's 0.5 uA common gate lets its source follow VOUT.
      - serious
      - C_f of 2 pF onto the gate of a biased PMOS sense; the FDA sinks from the gate and from OUT. Common-gate and regulated common-gate senses were tried and dropped (doc/failures.md).
-     - ``undershoot`` 172 to 205 mV, pending; ``fda_step``: 265 to 393 uA from the gate at 4 V/us, 50 uA after 25 to 28 ns.
+     - ``undershoot`` 172 to 205 mV, pending (181 to 219 mV with the core extracted); ``fda_step`` with the core extracted: 251 to 273 uA from the gate at 4 V/us, 50 uA after 26 to 29 ns.
    * - W2
      - The follower lagged the amplifier output by 0.18 V at 50 ns.
      - serious

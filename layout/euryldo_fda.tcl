@@ -103,6 +103,15 @@ proc middle {span} {
     return [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
 }
 
+# Diode: the drain column at x strapped to the gate contacts above the
+# diffusion, whose strap runs on to the middle finger's pad
+proc diode {x y w type} {
+    set pad [contact $y $w 1 $type]
+    strap [expr {$x - 0.085}] 0.42 $pad
+    draw metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {[lindex $pad 1] + 0.1}]
+    mcon $x [middle $pad]
+}
+
 load euryldo_fda
 
 # Rows, bottom to top, with their diffusion centres
@@ -123,10 +132,7 @@ columns $xs {S N3 S BN S S N3 S} $y_nr $y_rail_a [dict create N3 [expr {$y_nr - 
 
 # Mnr gate to drain
 set diode [lindex $xs 3]
-set pad [contact $y_nr 4 1 n]
-strap [expr {$diode - 0.085}] 0.42 $pad
-draw metal1 [expr {$diode - 0.115}] $y_nr [expr {$diode + 0.115}] [expr {[lindex $pad 1] + 0.1}]
-mcon $diode [middle $pad]
+diode $diode $y_nr 4 n
 
 # SN out to the right
 set sn [contact $y_nr 4 -1 n]
@@ -202,10 +208,7 @@ columns $xs {S N1 S N1 S B S S N1 S N1 S} $y_p1 $y_rail_c [dict create N1 $n1_p 
 
 # Mpr gate to drain
 set diode [lindex $xs 5]
-set pad [contact $y_p1 2 1 p]
-strap [expr {$diode - 0.085}] 0.42 $pad
-draw metal1 [expr {$diode - 0.115}] $y_p1 [expr {$diode + 0.115}] [expr {[lindex $pad 1] + 0.1}]
-mcon $diode [middle $pad]
+diode $diode $y_p1 2 p
 
 # SP out to the right, clear of the rail
 set sp [contact $y_p1 2 -1 p]

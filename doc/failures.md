@@ -159,6 +159,44 @@ threshold over 134 ns, 0.06 V/us) also fired while VOUT fell back after a
 release and held it high; 28 kohm and a 2 uA threshold put it near
 0.25 V/us.
 
+# The drawn core
+
+## FDA slower once drawn
+
+With the FDA extracted, the load step at tt lost 10.6 mV (184.6 to
+195.1 mV with only the FDA drawn) and the droop half reached 50 uA 2 ns
+later. Runs of the extracted netlist with groups of its capacitors taken
+out put nearly all of it on N1, which carries about 24 fF once drawn. About
+11 fF of that is the gate heads and straps of the 49 short fingers of Mn1
+to Mn3, where the generator puts a gate contact on every finger, so
+shortening the wires saved only 1.6 fF. Fewer, wider fingers would cut it,
+but they change the devices that the schematic simulates, so that is left
+to the undershoot row's next attempt.
+
+## Ringing after the FDA fires
+
+Saving VOUT, the gate, OUT, N1 and SP in a scratch copy of the load step
+showed that the first droop is over 31 ns into the 0 to 20 mA step, while
+the load has reached only 1.2 mA, because nothing moves the gate before
+the FDA fires. After it fires, the two halves of the FDA pass VOUT back and
+forth between about 1.22 and 1.52 V at some 30 MHz for 150 ns before the
+loop takes over. On the schematic the first dip is the deepest. With the
+whole core extracted a later dip, 66 ns in, is 16 mV deeper, so the
+undershoot at tt reads 202 mV against 185. It is not mended here.
+
+## FDA bench off its operating point
+
+`fda_step` meant to hold the array at its 16 uA of bleed and divider with a
+servo on the follower's input, but the servo's sign was wrong and its 1 s
+filter froze the level of the operating point at the start of the supply
+ramp. There VOUT sat above the dead supply and drove current back into the
+array, so the servo held the input at the rail, the gate at 1.75 V and the
+array off. The bench now starts from a static supply, where the servo acts
+in the operating point, and the gate sits at 1.31 V at tt as in the whole
+regulator. The FDA's gate current at 4 V/us read 325 uA at tt before and
+246 uA now (schematic). `buffer_step`'s second servo also had too little gain
+and left the array 6% above 1 mA at ff_hot; it has the gain of the first.
+
 ## Rows missed after three attempts
 
 Each attempt is a change that was simulated whole. The row stays on the
