@@ -12,17 +12,23 @@ variant() {
   cp "$base"/*.spice "$out/$1/"
 }
 
+# Delete one device line; a pattern that matches nothing stops the review
+drop() {
+  grep -q "$2" "$1" || { echo "review: no line '$2' in $1"; exit 1; }
+  sed -i "/$2/d" "$1"
+}
+
 # C_f opened: the FDA's capacitor leaves the circuit
 variant cf_open
-sed -i '/^XC1 VOUT SP /d' "$out/cf_open/euryldo_fda.spice"
+drop "$out/cf_open/euryldo_fda.spice" '^XC1 SP VOUT '
 
 # C_ff removed from the divider
 variant cff_removed
-sed -i '/^XC1 VOUT FB /d' "$out/cff_removed/euryldo_div.spice"
+drop "$out/cff_removed/euryldo_div.spice" '^XC1 VOUT FB '
 
 # the array's Miller capacitor removed
 variant cm_removed
-sed -i '/^XC2 GATE VOUT /d' "$out/cm_removed/euryldo_pass.spice"
+drop "$out/cm_removed/euryldo_pass.spice" '^XC2 GATE VOUT '
 
 sim() {
   echo "== $*"
