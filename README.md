@@ -62,7 +62,7 @@ The whole-circuit block benches print figures that no row holds, for the model t
 
 ![The amplifier, the buffer and the FDA, side by side](doc/layout_core.png)
 
-The amplifier, the buffer and the FDA are drawn in Magic, each by a short Tcl script in `layout/` that places the kit's device generators and wires them (`layout/draw.tcl` holds the few drawing helpers they share). `make layout` writes their GDS into `build/layout/`, and `make plots` draws the pictures in `doc/` from it with `layout/plot.py`. Each block's configuration runs KLayout's DRC deck and Magic's rules (no error), netgen's LVS against the schematic (a match) and a capacitance extraction, from the same run as the table above.
+The amplifier, the buffer and the FDA are drawn in Magic, each by a short Tcl script in `layout/` that places the kit's device generators and wires them (`layout/draw.tcl` holds the few drawing helpers they share). `make layout` writes their GDS into `build/layout/`, and `make plots` draws the pictures in `doc/` from it with `layout/plot.py` (the three above, and each block alone in `doc/layout_ea.png`, `doc/layout_buf.png` and `doc/layout_fda.png`). Each block's configuration runs KLayout's DRC deck and Magic's rules (no error), netgen's LVS against the schematic (a match) and a capacitance extraction, from the same run as the table above.
 
 | Block | Size (um) | Wiring (fF) | Matching |
 |---|---|---|---|
