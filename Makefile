@@ -1,4 +1,4 @@
-# euryldo: netlists, the load step at tt, and the whole sign-off
+# euryldo: netlists, layouts, the load step at tt, and the whole sign-off
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

@@ -70,7 +70,7 @@ The amplifier, the buffer and the FDA are drawn in Magic, each by a short Tcl sc
 | `euryldo_buf` | 62 x 22 | 304 | PBIAS sources in one VIN well (M1 x 6, M7, M7, M1 x 6); follower as 40 fingers in a well on GATE; level shift in a well on Y; shunt beside the GATE strap; damping resistor as one bar |
 | `euryldo_fda` | 62 x 101 | 639 | Mo x 4, Mpr, Mo x 4; Msub x 6, Mbs, Msub x 6; Mn2 and Mn3 on both sides of Mn1, and Mp4 and Mp5 on both sides of Mp3; Mon x 2, Mnr, Mon x 2; Mpsub x 3, Mbp, Mpsub x 3; C_f, C2 and Cb with bottom plates on VOUT, VOUT and VIN |
 
-Half of the amplifier's wiring is 554 fF from CC to OUT beside the MIM units, about 5% of C_c. A single 19 um unit extracted alone shows 32 fF of such coupling, so it comes from how the kit's extraction treats a MIM unit rather than from the wiring. It is kept, which errs towards a slower loop. The FDA's resistors are drawn as the generator's straight segments (Rb as 2 x 12.5 um, Rn as 4 x 15 um). The kit's model adds an end resistance to each segment, so the extraction simulates a few percent more than the schematic's single bar, which the LVS does not compare.
+Of the amplifier's 914 fF of wiring, 554 fF lie from CC to OUT beside the MIM units, about 5% of C_c. A single 19 um unit extracted alone shows 32 fF of such coupling, so it comes from how the kit's extraction treats a MIM unit rather than from the wiring. It is kept, which errs towards a slower loop. The FDA's resistors are drawn as the generator's straight segments (Rb as 2 x 12.5 um, Rn as 4 x 15 um). The kit's model adds an end resistance to each segment, so the extraction simulates a few percent more than the schematic's single bar, which the LVS does not compare.
 
 The pass array, the divider and the bias are not drawn. One planted layout fault (`tests/faults/ea_pair_drain_open.patch`, in the amplifier's configuration) leaves one pair unit's drain open, and the LVS refuses it.
 
