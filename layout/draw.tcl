@@ -41,3 +41,11 @@ proc hbar {layer y half x1 x2} {
 proc vbar {layer x half y1 y2} {
     draw $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
+
+# Contact cut of half size `half` at x y, with its pads (half sizes) on the
+# layers below and above
+proc cut {layer x y half below bx by above ax ay} {
+    draw $below [expr {$x - $bx}] [expr {$y - $by}] [expr {$x + $bx}] [expr {$y + $by}]
+    draw $above [expr {$x - $ax}] [expr {$y - $ay}] [expr {$x + $ax}] [expr {$y + $ay}]
+    draw $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}

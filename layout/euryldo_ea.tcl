@@ -4,22 +4,15 @@ source layout/draw.tcl
 # Via stacks (cut types drawn with their border, metal with the extra enclosure)
 proc via1 {x y {dir v}} {
     if {$dir eq "v"} {lassign {0.13 0.16} dx dy} else {lassign {0.16 0.13} dx dy}
-    foreach layer {metal1 metal2} {
-        draw $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    }
-    draw via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    cut via1 $x $y 0.13 metal1 $dx $dy metal2 $dx $dy
 }
 
 proc via2 {x y} {
-    draw metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    draw metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    draw via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    cut via2 $x $y 0.14 metal2 0.185 0.185 metal3 0.165 0.165
 }
 
 proc via3 {x y} {
-    draw metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    draw metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    draw via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    cut via3 $x $y 0.16 metal3 0.19 0.19 metal4 0.165 0.165
 }
 
 # The straight bars of a generator's guard ring centred at x y, given the
