@@ -97,6 +97,16 @@ proc middle {span} {
     return [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
 }
 
+# Gate contacts below a row strapped from x1 to x2 and taken up to metal2
+# at x; returns the contact row's span
+proc gate_strap {y w type x1 x2 x} {
+    set span [contact $y $w -1 $type]
+    strap $x1 $x2 $span
+    mcon $x [middle $span]
+    via1 $x [middle $span]
+    return $span
+}
+
 # Diode: the drain column at x strapped to the gate contacts above the
 # diffusion, whose strap runs on to the middle finger's pad
 proc diode {x y w type} {
@@ -129,10 +139,7 @@ set diode [lindex $xs 3]
 diode $diode $y_nr 4 n
 
 # SN out to the right
-set sn [contact $y_nr 4 -1 n]
-strap -3.7 4.485 $sn
-mcon 4.4 [middle $sn]
-via1 4.4 [middle $sn]
+gate_strap $y_nr 4 n -3.7 4.485 4.4
 bus metal2 -3.18 8.975 [expr {$y_nr - 0.7}] 0.3
 bus metal2 $diode 12.2 [expr {$y_nr + 0.7}] 0.3
 rail psd -18.0 4.0 $y_rail_a
@@ -142,10 +149,7 @@ set xs [row sky130_fd_pr__nfet_01v8 1 2 {6 1 6} {-8.615 0 8.615} $y_nb {{topc 0}
 set n1 [expr {$y_nb - 0.32}]
 set b [expr {$y_nb + 0.32}]
 columns $xs {S N1 S N1 S N1 S B S S N1 S N1 S N1 S} $y_nb $y_rail_b [dict create N1 $n1 B $b]
-set nbias [contact $y_nb 1 -1 n]
-strap -16.185 15.6 $nbias
-mcon -16.1 [middle $nbias]
-via1 -16.1 [middle $nbias]
+set nbias [gate_strap $y_nb 1 n -16.185 15.6 -16.1]
 bus metal2 [lindex $xs 1] [lindex $xs end-1] $n1 0.26
 bus metal2 [lindex $xs 7] 10.7 $b 0.26
 rail psd -18.0 16.0 $y_rail_b
@@ -217,10 +221,7 @@ set xs [row sky130_fd_pr__pfet_01v8 2 4 {3 1 3} {-9.18 0 9.18} $y_p2 {{topc 0} {
 set n3_p [expr {$y_p2 - 0.5}]
 set bn_p [expr {$y_p2 + 0.5}]
 columns $xs {S N3 S N3 BN S N3 S N3 S} $y_p2 $y_rail_d [dict create N3 $n3_p BN $bn_p]
-set pbias [contact $y_p2 2 -1 p]
-strap -16.335 15.8 $pbias
-mcon -16.25 [middle $pbias]
-via1 -16.25 [middle $pbias]
+set pbias [gate_strap $y_p2 2 p -16.335 15.8 -16.25]
 bus metal2 [lindex $xs 1] [lindex $xs end-1] $n3_p 0.3
 bus metal2 [lindex $xs 4] 12.2 $bn_p 0.3
 rail nsd -18.0 16.0 $y_rail_d
