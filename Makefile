@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists layout plots test test-measure review crossings clean
+.PHONY: all netlists layout plots curves test test-measure review crossings clean
 
 all: netlists layout
 	signoff sim signoff/euryldo.toml load_step --corner tt | grep -E 'undershoot_mv'
@@ -47,6 +47,11 @@ test: netlists layout test-measure
 # Design-review runs on edited copies of the netlists (doc/design_review.rst)
 review: netlists
 	sh review/run.sh
+
+# Datasheet curves from the benches (committed PNGs in doc/)
+curves: netlists layout
+	sh plots/run.sh
+	build/venv/bin/python plots/curves.py build/plots doc
 
 # Short benches at the corner crossings, by hand and not in CI (doc/crossings.md)
 crossings: netlists layout
