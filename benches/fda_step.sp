@@ -39,15 +39,28 @@ meas tran rest_gate avg sink from=15u to=19.9u
 meas tran rest_out avg source_out from=15u to=19.9u
 let rest = max(abs(rest_gate), abs(rest_out))
 meas tran igate max sink from=20u to=20.1u
-meas tran t50 when sink=50 rise=1 from=20u to=20.1u
-let delay = 1e9*(t50 - 20u)
-meas tran tthr when sink=1 rise=1 from=40u to=41u
-let threshold = 20*1e6*(tthr - 40u)
 echo "rest_gate_ua = $&rest_gate"
 echo "rest_out_ua = $&rest_out"
 echo "rest_ua = $&rest"
 echo "igate_4vus_ua = $&igate"
-echo "delay_50ua_ns = $&delay"
-echo "threshold_vus = $&threshold"
+
+* An FDA that never fires leaves no crossing, and a failed measure keeps the
+* value it had, so each starts below the window it searches.
+let t50 = 0
+meas tran t50 when sink=50 rise=1 from=20u to=20.1u
+if t50 gt 20u
+  let delay = 1e9*(t50 - 20u)
+  echo "delay_50ua_ns = $&delay"
+else
+  echo "no delay: the gate current never reached 50 uA"
+end
+let tthr = 0
+meas tran tthr when sink=1 rise=1 from=40u to=41u
+if tthr gt 40u
+  let threshold = 20*1e6*(tthr - 40u)
+  echo "threshold_vus = $&threshold"
+else
+  echo "no threshold: the gate current never reached 1 uA"
+end
 .endc
 .end

@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+"""Known-answer tests of the model fit and its undershoot measurement (model/fit.py)."""
+
+import math
+import pathlib
+import sys
+import tempfile
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+import fit  # noqa: E402
+
+failures = []
+
+
+def check(name, ok, detail=""):
+    print("%s %s %s" % ("pass" if ok else "FAIL", name, detail))
+    if not ok:
+        failures.append(name)
+
+
+def raises(call):
+    try:
+        call()
+    except fit.FitError:
+        return True
+    return False
+
+
+def dip(t, at, depth, width):
+    """Triangular dip of `depth` centred on `at`."""
+    return -depth * np.clip(1.0 - np.abs(t - at) / width, 0.0, None)
+
+
+# undershoot: known depth, against the level before the step
+t = np.linspace(0.0, 30e-6, 30001)
+v = 1.4 + dip(t, 20.1e-6, 0.180, 50e-9)
+u = fit.undershoot(t, v, 20e-6, 30e-6)
+check("undershoot of a 180 mV dip", abs(u - 0.180) < 1e-3, "%.4f V" % u)
+u = fit.undershoot(t, 1.4 - dip(t, 20.1e-6, 0.180, 50e-9), 20e-6, 30e-6)
+check("an overshoot is no undershoot", abs(u) < 1e-6, "%.4g V" % u)
+u = fit.undershoot(t, 1.2 + dip(t, 20.1e-6, 0.090, 50e-9), 20e-6, 30e-6)
+check("undershoot taken from the level before the step", abs(u - 0.090) < 1e-3, "%.4f V" % u)
+
+# the deeper of two dips, in both orders
+first = 1.4 + dip(t, 20.1e-6, 0.150, 30e-9) + dip(t, 20.3e-6, 0.200, 30e-9)
+second = 1.4 + dip(t, 20.1e-6, 0.200, 30e-9) + dip(t, 20.3e-6, 0.150, 30e-9)
+check("deeper dip second", abs(fit.undershoot(t, first, 20e-6, 30e-6) - 0.200) < 1e-3)
+check("deeper dip first", abs(fit.undershoot(t, second, 20e-6, 30e-6) - 0.200) < 1e-3)
+
+# agreement, in percent of the transistors' figure
+check("agreement of 0.18 against 0.2", abs(fit.agreement_pct(0.18, 0.2) - 10.0) < 1e-9)
+check("agreement of 0.22 against 0.2", abs(fit.agreement_pct(0.22, 0.2) - 10.0) < 1e-9)
+check("agreement of 0.1 against 0.2", abs(fit.agreement_pct(0.1, 0.2) - 50.0) < 1e-9)
+
+# lag: a step reaches 1 - 1/e after one time constant
+x = fit.lagged(np.ones(101), 0.1e-9, 10e-9)
+check("lag after one time constant", abs(x[99] - (1.0 - math.exp(-1.0))) < 0.01, "%.4f" % x[99])
+
+# FDA law: off below the threshold, one knee above gives scale * (e - 1)
+slope = np.full(2000, 5e6)
+i = fit.fda_current(slope, 0.1e-9, 4e6, 1e6, 10e-6, 1e-9, 1e-3)
+check("FDA current one knee above", abs(i[-1] - 10e-6 * (math.e - 1.0)) < 1e-7, "%.4g A" % i[-1])
+i = fit.fda_current(-slope, 0.1e-9, 4e6, 1e6, 10e-6, 1e-9, 1e-3)
+check("FDA current on the wrong slope", float(np.max(i)) == 0.0)
+
+# Gm fit recovers its own curve
+sense = np.array([0, 1, 2, 5, 10, 20, 40]) * 1e-6
+gm = fit.gm_of_tail(1.2e-6 + sense, 18.0, 70e-6)
+k, ispec, rest = fit.fit_gm(sense, gm)
+check("Gm fit, k", abs(k / 18.0 - 1) < 0.02, "%.4g" % k)
+check("Gm fit, rest", abs(rest / 1.2e-6 - 1) < 0.05, "%.4g" % rest)
+check("Gm at 20 uA", abs(fit.gm_of_tail(1.2e-6 + 20e-6, k, ispec) /
+                         fit.gm_of_tail(1.2e-6 + 20e-6, 18.0, 70e-6) - 1) < 0.01)
+
+# array fit recovers an EKV curve
+ut = 0.02585
+vsg = np.linspace(0.3, 1.3, 201)
+current = fit.ekv_current(vsg, 5e-3, 0.5, 1.4, ut)
+ispec, vth, n = fit.fit_array(vsg, current, ut)
+check("array fit, threshold", abs(vth - 0.5) < 0.01, "%.4f V" % vth)
+check("array fit, slope factor", abs(n / 1.4 - 1) < 0.02, "%.4f" % n)
+at = float(fit.ekv_current(0.7, ispec, vth, n, ut))
+check("array fit at Vsg 0.7 V", abs(at / float(fit.ekv_current(0.7, 5e-3, 0.5, 1.4, ut)) - 1) < 0.02)
+
+# FDA fit recovers a law from the load step's own droop
+time = np.arange(0.0, 300e-9, 0.1e-9)
+vout = -0.5 * 4e14 * np.clip(time - 20e-9, 0.0, None) ** 2
+vout = np.maximum(vout, -0.25)
+known = fit.fda_current(-np.gradient(vout, 0.1e-9), 0.1e-9, 3e6, 1.5e6, 20e-6, 12e-9, 600e-6)
+found = fit.fit_fda(fit.fda_cases([time], [-vout], [known], [(0.0, 290e-9)]))
+again = fit.fda_current(-np.gradient(vout, 0.1e-9), 0.1e-9, *found)
+error = float(np.max(np.abs(again - known))) / float(np.max(known))
+check("FDA fit reproduces its current", error < 0.05, "%.3f of the peak" % error)
+late = fit.fda_current(-np.gradient(vout, 0.1e-9), 0.1e-9, found[0], found[1], 2 * found[2],
+                       found[3], found[4])
+check("FDA fit would see a doubled scale", float(np.max(np.abs(late - known))) > 0.1 * float(np.max(known)))
+
+# missing and garbled input must fail
+check("undershoot with no samples before the step",
+      raises(lambda: fit.undershoot(t[t > 20e-6], v[t > 20e-6], 20e-6, 30e-6)))
+bad = v.copy()
+bad[25000] = float("nan")
+check("undershoot with a NaN", raises(lambda: fit.undershoot(t, bad, 20e-6, 30e-6)))
+check("undershoot with unequal arrays", raises(lambda: fit.undershoot(t, v[:-1], 20e-6, 30e-6)))
+check("agreement with no transistor figure", raises(lambda: fit.agreement_pct(0.1, 0.0)))
+check("agreement with a NaN", raises(lambda: fit.agreement_pct(float("nan"), 0.2)))
+check("Gm fit with a negative Gm", raises(lambda: fit.fit_gm(sense, -gm)))
+check("array fit with no current", raises(lambda: fit.fit_array(vsg, 0 * current, ut)))
+check("FDA fit with no current",
+      raises(lambda: fit.fit_fda(fit.fda_cases([time], [-vout], [0 * known], [(0.0, 290e-9)]))))
+check("tagged lines missing", raises(lambda: fit.tagged("nothing here\n", "amp", 3)))
+check("tagged line garbled", raises(lambda: fit.tagged("amp 1 x 3\n", "amp", 3)))
+check("tagged line short", raises(lambda: fit.tagged("amp 1 2\n", "amp", 3)))
+
+with tempfile.TemporaryDirectory() as folder:
+    runner = fit.Runner.__new__(fit.Runner)
+    runner.folder = pathlib.Path(folder)
+    check("table missing", raises(lambda: runner.table("none.dat", 1)))
+    (runner.folder / "short.dat").write_text("1 2\n3 4\n")
+    check("table with too few columns", raises(lambda: runner.table("short.dat", 2)))
+    (runner.folder / "nan.dat").write_text("1 2\n3 nan\n")
+    check("table with a NaN", raises(lambda: runner.table("nan.dat", 1)))
+
+if failures:
+    print("%d failed: %s" % (len(failures), ", ".join(failures)))
+    sys.exit(1)
+print("all passed")

@@ -257,3 +257,29 @@ pending list with its figure from `signoff run signoff/euryldo.toml`.
 3. Follower at L = 0.5 to cut its leakage: 1.01 V at ff_hot, and PSRR at
    ss_cold fell to 12.6 dB. A damping resistor switched off while NBIAS is
    dead gave 1.23 V at tt. Neither was kept.
+
+# The real-number model
+
+## Rising half on at rest
+
+The first fit let the rising half's threshold go negative, which gave the
+model 3.6 uA of FDA current into the gate and the amplifier output with VOUT
+at rest. That outweighed the amplifier's 2.2 uA of slew current at no load, so
+the model settled at 0.69 V at tt. Every FDA parameter is now fitted as a
+positive number, so both halves are off at rest.
+
+## Sag after the first droop
+
+With the FDA fitted on a plain droop and a linear law, the model matched the
+first dip of the transistors within 2 mV at tt and ss_cold, but then sagged
+for 100 ns and read 230 mV at ss_cold against 181 mV (`model` at ss_cold, core
+extracted). Printing the model's nodes beside the transistors' VOUT, gate and
+OUT showed both gates near 0.67 V after 100 ns, while the transistors' VOUT had
+been lifted to 1.5 V by a stronger first pull. The cause was the FDA's share
+into the amplifier output. The bench had measured it as 0.39 over the whole
+droop, but that average holds the part where its OUT node is pulled to ground
+and the output device leaves saturation. Above 0.3 V on OUT the share is about
+0.8, and the rising half's is about 0.3. The model now has a share for each
+half and a knee below which the falling half's share drops, and the FDA is
+also fitted on a replay of the transistors' own load step. The same corner
+then reads 185 mV against 181 mV.
