@@ -40,7 +40,7 @@ Plan review
      - A strong-inversion pair gives 34 to 36 dB of PSRR at 10 kHz.
      - serious
      - Pair W/L = 100 in weak inversion (lvt, own well, for headroom), adaptive tail.
-     - ``psrr_10k``: 43.3 dB tt, 41.7 dB ss_hot, 44.1 dB ff_hot; 33.7 dB at ss_cold, pending. Gm against tail current waits for the model bench.
+     - ``psrr_10k``: 43.3 dB tt, 41.7 dB ss_hot, 44.1 dB ff_hot; 33.7 dB at ss_cold, pending. The ``model`` bench fits Gm against tail current at every corner, and ``model_gm`` holds its value at 20 mA (252.5 to 297.6 uS, core extracted).
    * - R4
      - A fixed 6 uA follower rings in its shunt loop and costs margin at 20 mA.
      - serious
@@ -214,4 +214,4 @@ The revised plan
      - A 1 ns model step rings or diverges.
      - minor
      - 0.1 ns step with an exponential update.
-     - ``model_agreement``, not built yet.
+     - ``model_agreement``: 4.1 to 10.6% at every corner, core extracted.

@@ -213,6 +213,37 @@ def startup(runs, doc):
     save(figure, doc, "curve_startup.png")
 
 
+def trace(path):
+    if not path.is_file():
+        fail(f"no trace {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError:
+        fail(f"{path} is garbled")
+    if data.shape[1] != 2 or len(data) < 10 or not np.isfinite(data).all():
+        fail(f"{path} is garbled")
+    return data[:, 0], data[:, 1]
+
+
+# The model steps at 60 us, once settled, and the transistors at 20 us
+def model_step(runs, doc):
+    folder = run_folder(runs, "model", "tt")
+    figure, axis = plt.subplots(figsize=SIZE)
+    for name, start, label in (("transistor_step.dat", 20e-6, "transistors"),
+                               ("model_step.dat", 60e-6, "real-number model")):
+        time, vout = trace(folder / name)
+        inside = (time >= start - 0.2e-6) & (time <= start + 1.5e-6)
+        axis.plot(1e6 * (time[inside] - start), vout[inside], label=label)
+    axis.set_xlabel("time from the start of the step (us)")
+    axis.set_ylabel("VOUT (V)")
+    axis.set_xlim(-0.2, 1.5)
+    axis.legend(loc="lower right")
+    axis.set_title("0 to 20 mA in 500 ns, 100 pF, tt: model against transistors")
+    footer(figure, "model, tt", folder)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, doc, "curve_model_step.png")
+
+
 def main():
     if len(sys.argv) != 3:
         fail("usage: curves.py RUNS DOC")
@@ -220,7 +251,7 @@ def main():
     if not runs.is_dir():
         fail(f"no folder {runs}, run plots/run.sh first")
     doc.mkdir(parents=True, exist_ok=True)
-    for draw in (load_step, loop_gain, psrr, mismatch, startup):
+    for draw in (load_step, loop_gain, psrr, mismatch, startup, model_step):
         draw(runs, doc)
 
 

@@ -65,3 +65,4 @@ sim stability --corner tt --at iload=0,0.001,0.02
 sim psrr --corner tt,ss_cold,ff_hot
 sim startup --corner tt --at iload=0,0.02
 sim mismatch --corner tt --samples 30
+sim model --corner tt

@@ -1,6 +1,6 @@
 # euryldo
 
-euryldo is a capacitor-less low-dropout regulator for a microcontroller's 1.4 V core rail in SKY130 (sky130A). It takes 1.7 to 1.95 V and delivers 0 to 20 mA into a load with 100 pF beside it, with no capacitor of its own on the output. It ports the fast-detector-amplifier (FDA) LDO of "Full on-chip low dropout voltage regulator with an enhanced transient response for low power systems" (Ameziane et al., sections 2.1 to 2.3). A capacitor C_f senses the output's slope, and the FDA pulls the pass gate and the amplifier's output down while the output falls, and pushes them up while it rises, before the slow loop can follow. The circuit is stable at every corner and load and regulates everywhere; the load-step figures and PSRR at ss_cold are still open (see the table). The amplifier, the buffer and the FDA are drawn in Magic, and every row is judged with them extracted.
+euryldo is a capacitor-less low-dropout regulator for a microcontroller's 1.4 V core rail in SKY130 (sky130A). It takes 1.7 to 1.95 V and delivers 0 to 20 mA into a load with 100 pF beside it, with no capacitor of its own on the output. It ports the fast-detector-amplifier (FDA) LDO of "Full on-chip low dropout voltage regulator with an enhanced transient response for low power systems" (Ameziane et al., sections 2.1 to 2.3). A capacitor C_f senses the output's slope, and the FDA pulls the pass gate and the amplifier's output down while the output falls, and pushes them up while it rises, before the slow loop can follow. The circuit is stable at every corner and load and regulates everywhere; the load-step figures and PSRR at ss_cold are still open (see the datasheet). The amplifier, the buffer and the FDA are drawn in Magic, and every row is judged with them extracted.
 
 ```
  VIN ──┬──────────────┬───────────────┬─────────────────────┐
@@ -20,49 +20,13 @@ euryldo is a capacitor-less low-dropout regulator for a microcontroller's 1.4 V 
 
 ## Results
 
-Every figure in the four corner columns comes from one `signoff run signoff/euryldo.toml` of 2026-12-24, with the amplifier, the buffer and the FDA extracted from their layouts (Magic, capacitance only) and the bias, the pass array and the divider simulated from their schematics. The last column is the same row at tt with every block as a schematic, from a run of the same configuration without the layout keys on the same day. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C), ff_hot (1.95 V, 85 C), with passives high at ss and low at ff.
-
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | tt, schematic | Status |
-|---|---|---|---|---|---|---|---|
-| undershoot, 0 to 20 mA in 500 ns (mV) | at most 150 | 202 | 181 | 219 | 199 | 185 | pending |
-| settling to 14 mV (us) | at most 2 | 0.56 | 0.66 | 0.66 | 0.55 | 0.55 | met |
-| phase margin, worst of 0, 1, 20 mA (deg) | at least 45 | 63.4 | 61.1 | 63.0 | 65.6 | 61.6 | met |
-| Vout, mismatch, 1.7 V, 20 mA (V) | 1.358 to 1.442 | 1.388 to 1.415 | 1.379 to 1.407 | 1.388 to 1.415 | 1.394 to 1.422 | 1.385 to 1.414 | met |
-| Vout, mismatch, 1.95 V, 0 mA (V) | 1.358 to 1.442 | 1.394 to 1.422 | 1.386 to 1.415 | 1.394 to 1.423 | 1.403 to 1.431 | 1.389 to 1.421 | met |
-| PSRR at 10 kHz, 20 mA (dB) | at least 40 | 42.9 | 33.3 | 41.2 | 43.6 | 43.3 | pending |
-| quiescent current, no load (uA) | at most 50 | 35.1 | | | | 35.1 | met |
-| function at tt (mV from 1.4 V) | at most 42 | 8.3 | | | | 8.3 | met |
-| function at every corner (mV) | at most 42 | 8.3 | 7.0 | 8.7 | 17.0 | 8.3 | met |
-| start-up, 10 us ramp, 0 and 20 mA (us) | at most 50 | 11.0 | 14.8 | 9.8 | 11.7 | 11.2 | met |
-| start-up with VIN up, reference held dead (us) | at most 50 | 5.2 | 9.5 | 3.9 | 2.3 | 4.9 | met |
-| follower overshoot, 0 and 20 mA (%) | at most 20 | 0.02 | 0.03 | 0.02 | 0.02 | 0.05 | met |
-| release overshoot, 20 to 0 mA in 500 ns (mV) | at most 150 | 201 | 178 | 226 | 224 | 196 | pending |
-| ringing after 0.2 mA steps at 1 and 20 mA (%) | at most 25 | 0.004 | 0 | 0.012 | 0.004 | 0.66 | met |
-| highest Vout with VREF held at 0 V (V) | at most 0.2 | 0.79 | 0.43 | 0.84 | 1.10 | 0.77 | pending |
-| FDA current at rest (uA) | at most 0.1 | 0.0001 | 0.00001 | 0.0022 | 0.031 | 0.0001 | met |
-| model against transistors (%) | at most 15 | | | | | | not built |
-| stretch: undershoot (mV) | at most 100 | 202 | 181 | 219 | 199 | 185 | missed |
-| stretch: PSRR at 1 MHz (dB) | at least 10 | 4.5 | 4.0 | 3.4 | 4.8 | 5.0 | missed |
-
-The mismatch rows give the range over 30 fixed-seed samples. The phase margin is the lower of two breaks, at FB and at the pass gate, with the FDA on the buffer's side of the gate break. Release overshoot, ringing, the VREF-low start-up and the FDA's rest current are rows of the project's own. `signoff/pending` gives the reason for each open row, and `doc/failures.md` the attempts behind it. The drawn core costs 18 mV of undershoot at tt. Most of it is the FDA's N1 node, about 24 fF once drawn, which delays the droop half by 2 ns, and the burst of ringing that follows the FDA's first pull then dips deeper than the first droop (`doc/failures.md`).
-
-Each drawn block also has a row of its own, in its own configuration of kind analog, judged on its extracted layout at tt and the two extremes. These come from `signoff run signoff/euryldo_{ea,buf,fda}.toml` of 2026-12-24; the schematic column is `signoff sim ... --corner tt --schematic` of the same bench.
-
-| Block row | Limit | tt | ss_cold | ff_hot | tt, schematic |
-|---|---|---|---|---|---|
-| amplifier Gm at the tail current of a 20 mA load (uS) | at least 214 | 293.5 | 334.9 | 267.8 | 293.5 |
-| follower gate-node resistance at 1 mA, 100 kHz (ohm) | at most 9700 | 7496 | 4787 | 8351 | 7512 |
-| FDA gate current at a 4 V/us droop (uA) | at least 200 | 410 | 520 | 355 | 405 |
-
-The bounds are the schematic's worst with a margin, because the loop was sized on the schematic (the reason is in each row). The block benches bias the block with kit diodes at 0.5 uA and hold its other ports at their typical levels, so they are not the in-circuit figures at the extreme corners.
-
-The whole-circuit block benches print figures that no row holds, for the model that comes later. From the extracted run above, the follower's gate-node resistance at 100 kHz (`buffer_step`) is 6.4 to 9.0 kohm at every corner and bias, and the FDA (`fda_step`, with the array at its 16 uA of bleed and divider) sinks 251 to 273 uA from the gate at a 4 V/us fall, reaches 50 uA 26.3 to 28.9 ns after the fall starts, and first passes 1 uA at 1.77 to 1.85 V/us on a steepening fall.
+`doc/datasheet.md` holds every row at each corner, with the run behind each figure, the main curves and the real-number model's results. In short, from one `signoff run signoff/euryldo.toml` of 2026-12-24 with the amplifier, the buffer and the FDA extracted: the loop is stable at every corner and load (61.1 deg worst), VOUT stays within 1.379 to 1.431 V over 30 mismatch samples, the regulator starts within 14.8 us and draws 35.1 uA at no load. Four rows miss their limits after three or more recorded attempts each (`doc/failures.md`): the undershoot of the 0 to 20 mA step (181 to 219 mV against 150), the release overshoot (178 to 226 mV against 150), the PSRR at 10 kHz at ss_cold (33.3 dB against 40) and the output during a supply ramp with the reference held dead (up to 1.10 V against 0.2). The model's undershoot agrees with the transistors' within 4.1 to 10.6% at every corner, against a limit of 15%.
 
 ## Layout
 
 ![The amplifier, the buffer and the FDA, side by side](doc/layout_core.png)
 
-The amplifier, the buffer and the FDA are drawn in Magic, each by a short Tcl script in `layout/` that places the kit's device generators and wires them (`layout/draw.tcl` holds the few drawing helpers they share). `make layout` writes their GDS into `build/layout/`, and `make plots` draws the pictures in `doc/` from it with `layout/plot.py` (the three above, and each block alone in `doc/layout_ea.png`, `doc/layout_buf.png` and `doc/layout_fda.png`). Each block's configuration runs KLayout's DRC deck and Magic's rules (no error), netgen's LVS against the schematic (a match) and a capacitance extraction, from the same run as the table above.
+The amplifier, the buffer and the FDA are drawn in Magic, each by a short Tcl script in `layout/` that places the kit's device generators and wires them (`layout/draw.tcl` holds the few drawing helpers they share). `make layout` writes their GDS into `build/layout/`, and `make plots` draws the pictures in `doc/` from it with `layout/plot.py` (the three above, and each block alone in `doc/layout_ea.png`, `doc/layout_buf.png` and `doc/layout_fda.png`). Each block's configuration runs KLayout's DRC deck and Magic's rules (no error), netgen's LVS against the schematic (a match) and a capacitance extraction (the runs named in the datasheet).
 
 | Block | Size (um) | Wiring (fF) | Matching |
 |---|---|---|---|
@@ -74,14 +38,7 @@ Of the amplifier's 914 fF of wiring, 554 fF lie from CC to OUT beside the MIM un
 
 The pass array, the divider and the bias are not drawn. One planted layout fault (`tests/faults/ea_pair_drain_open.patch`, in the amplifier's configuration) leaves one pair unit's drain open, and the LVS refuses it.
 
-## Pins
-
-| Pin | Direction | Range | Notes |
-|---|---|---|---|
-| VIN | supply | 1.7 to 1.95 V | also the n-well of every PMOS but the input pair, the follower and the level shift |
-| VSS | ground | 0 V | substrate |
-| VREF | input | 0.6 V | drives MOS gates only |
-| VOUT | output | 1.4 V, 0 to 20 mA | external load only |
+Two planted circuit faults sit in `signoff/euryldo.toml`. `tests/faults/cf_open.patch` leaves C_f off SP in the FDA's schematic and layout alike, and `tests/faults/sensea_open.patch` wires the sense finger's drain onto VOUT, so the amplifier's tail no longer grows with the load. The first is caught by the in-circuit FDA gate current and the second by the model's Gm at 20 mA. Each is also aimed at the row that the specification names for it (undershoot and PSRR at 10 kHz), but both rows already miss without the fault, so those two entries stay listed as misses in `signoff/pending`. The specification asks for no logic, so there is no logic fault.
 
 ## Blocks
 
@@ -105,11 +62,13 @@ Two commands set up and use a fresh clone:
     make        # netlists and layouts, then the load step at tt (prints the undershoot)
     make test   # measurement tests, then signoff run on each configuration in signoff/
 
-`make review` reruns the design-review cases of `doc/design_review.rst`.
+`make review` reruns the design-review cases of `doc/design_review.rst`. `make model-test` runs the model's testbench in Icarus and Verilator (CI runs it too), `make records` the model's long records, `make crossings` the short benches at three corner crossings, and `make curves` the datasheet's curves (it installs matplotlib into `build/venv` from PyPI).
 
-The project needs `signoff`, the sign-off command installed on the machine, besides xschem, ngspice, Magic, GNU make, Python 3 and the sky130A kit under `$PDK_ROOT` (`make plots` also needs a Python with the klayout module, `$PYTHON_EXE`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`; CI accepts it and prints that list. `.ci/run` is the CI script; a whole run in a fresh clone with an empty HOME took 363 s on an 8-core machine (2026-12-24), most of it the sign-off of the whole regulator with the core extracted.
+The project needs `signoff`, the sign-off command installed on the machine, besides xschem, ngspice, Magic, Icarus Verilog, Verilator, GNU make, Python 3 with NumPy and the sky130A kit under `$PDK_ROOT` (`make plots` also needs a Python with the klayout module, `$PYTHON_EXE`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`; CI accepts it and prints that list. `.ci/run` is the CI script; a whole run in a fresh clone with an empty HOME took 363 s on an 8-core machine (2026-12-24), most of it the sign-off of the whole regulator with the core extracted.
 
 ## Documents
 
+- `doc/datasheet.md`: pins, operating range, results at every corner, curves, and the real-number model.
+- `doc/crossings.md`: the short benches at the corner crossings that CI leaves out.
 - `doc/design_review.rst`: the faults found in the plan and in the first circuit, and the run that covers each.
 - `doc/failures.md`: design failures met so far, with cause and fix, and the attempts behind every open row.
