@@ -28,8 +28,6 @@ set ngbehavior=hsa
 
 STEP_AT = 20e-6       # load step of the transistors
 MODEL_STEP_AT = 60e-6  # the model's, once it has settled at no load
-STEP_EDGE = 0.5e-6
-LOAD_CAP = 100e-12
 
 
 class FitError(Exception):

@@ -97,7 +97,28 @@ late = fit.fda_current(-np.gradient(vout, 0.1e-9), 0.1e-9, found[0], found[1], 2
                        found[3], found[4])
 check("FDA fit would see a doubled scale", float(np.max(np.abs(late - known))) > 0.1 * float(np.max(known)))
 
+# bias start: the biased part of the bleed reaches half its final value at 1.1 V
+supply = np.linspace(0.2, 1.8, 321)
+bleed = 10e-6 + 5e-6 * np.clip((supply - 0.9) / 0.4, 0.0, 1.0)
+found = fit.supply_on(supply, bleed)
+check("supply where the bias is half started", abs(found - 1.1) < 0.006, "%.3f V" % found)
+
+# share into the amplifier output: 0.8 above a 0.2 V knee, in both signs of current
+gate = np.concatenate([np.linspace(0, 500e-6, 200), -np.linspace(0, 500e-6, 200)])
+level = np.concatenate([np.linspace(0.6, 0.0, 200), np.full(200, 0.6)])
+out = np.where(gate > 0, 0.8 * gate * np.clip(level / 0.2, 0, 1), 0.3 * gate)
+share, knee = fit.fit_share(gate, out, level)
+check("falling share", abs(share - 0.8) < 0.01, "%.3f" % share)
+check("falling knee", abs(knee - 0.2) < 0.011, "%.3f V" % knee)
+share, _ = fit.fit_share(-gate, -out, level, knee)
+check("rising share", abs(share - 0.3) < 0.01, "%.3f" % share)
+
 # missing and garbled input must fail
+check("bias start with no start", raises(lambda: fit.supply_on(supply, np.full(321, 10e-6))))
+check("bias start with a NaN", raises(lambda: fit.supply_on(supply, bleed * np.nan)))
+check("bias start with a supply running backwards", raises(lambda: fit.supply_on(supply[::-1], bleed)))
+check("share with no current", raises(lambda: fit.fit_share(0 * gate, out, level)))
+check("share with the output always low", raises(lambda: fit.fit_share(gate, out, 0 * level)))
 check("undershoot with no samples before the step",
       raises(lambda: fit.undershoot(t[t > 20e-6], v[t > 20e-6], 20e-6, 30e-6)))
 bad = v.copy()
