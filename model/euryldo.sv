@@ -212,7 +212,7 @@ module euryldo #(
     i_a = i_amp + rise_share * i_rise - fall_share * clamp(v_amp / out_knee, 0.0, 1.0) * i_fall;
     i_g = i_buf + i_rise - i_fall;
     i_o = i_array - iload - enable * i_bleed * clamp(v_out / 0.2, 0.0, 1.0);
-    g_out = 1e-9;
+    g_out = array_lambda * i_array;
 
     d_a = inv_aa * i_a + inv_ag * i_g + inv_ao * i_o;
     d_g = inv_ag * i_a + inv_gg * i_g + inv_go * i_o;

@@ -117,7 +117,7 @@ These come from the `model` bench in the `signoff run` above (core extracted). I
 
 VOUT for the 0 to 20 mA step at tt, model against transistors (`signoff sim model`, core extracted, `make curves`). The model catches the first droop to within a few millivolts but does not ring, and between 100 and 400 ns it sits up to about 110 mV below the transistors, which recover faster after their burst. Use it for the depth and timing of the first droop and for slow behaviour, not for the waveform in the first 400 ns after the FDA fires.
 
-`model/euryldo_tb.sv` is a self-checking testbench around the model. It starts the regulator with VREF fixed and with VREF ramping with VIN, steps the load from 0 to 20 mA and back, and steps VIN between 1.8, 1.95 and 1.7 V at 20 mA. It checks the start-up time, the settled level at each load and supply, the step's settling and that every sample of VOUT is finite, and it prints the undershoot, the release overshoot and the line-step peaks. `make model-test` runs it in Icarus and in Verilator, which must print the same figures, and CI runs it. With the default (tt) parameters it prints an undershoot of 185.8 mV, a release overshoot of 197.3 mV, line-step peaks of +20.4, -34.4 and +13.7 mV, and settling of 0.74 us after the step and 3.95 us after the release.
+`model/euryldo_tb.sv` is a self-checking testbench around the model. It starts the regulator with VREF fixed and with VREF ramping with VIN, steps the load from 0 to 20 mA and back, and steps VIN between 1.8, 1.95 and 1.7 V at 20 mA. It checks the start-up time, the settled level at each load and supply, the step's settling and that every sample of VOUT is finite, and it prints the undershoot, the release overshoot and the line-step peaks. `make model-test` runs it in Icarus and in Verilator, which must print the same figures, and CI runs it. With the default (tt) parameters it prints an undershoot of 185.8 mV, a release overshoot of 197.2 mV, line-step peaks of +20.4, -34.4 and +13.7 mV, and settling of 0.74 us after the step and 3.95 us after the release.
 
 ## Long records on the model
 
@@ -130,9 +130,9 @@ VOUT for the 0 to 20 mA step at tt, model against transistors (`signoff sim mode
 | | worst error 2 us after an edge (mV) | 68.4 | 57.1 |
 | line sweep, 1.7 to 1.95 V and back in 1 ms | line regulation at 0 mA (mV/V) | 22.7 | 23.9 |
 | | line regulation at 20 mA (mV/V) | 27.6 | 27.0 |
-| load step with 50 pF | undershoot / overshoot (mV) | 196.0 / 204.6 | 196.2 / 179.4 |
-| load step with 100 pF | undershoot / overshoot (mV) | 185.8 / 197.3 | 199.2 / 166.1 |
+| load step with 50 pF | undershoot / overshoot (mV) | 196.0 / 204.5 | 196.1 / 179.3 |
+| load step with 100 pF | undershoot / overshoot (mV) | 185.8 / 197.2 | 199.1 / 166.1 |
 | load step with 150 pF | undershoot / overshoot (mV) | 183.4 / 197.0 | 202.5 / 166.5 |
-| load step with 200 pF | undershoot / overshoot (mV) | 183.0 / 195.9 | 206.1 / 165.9 |
+| load step with 200 pF | undershoot / overshoot (mV) | 183.0 / 195.8 | 206.1 / 165.8 |
 
 Every load record misses the specification's 150 mV on undershoot, as the transistors do. In the load pattern the worst error 2 us after an edge is 68 mV with the defaults, far outside the 14 mV band of the settling row. That row covers the plain 0 to 20 mA step, which the testbench above shows settling in 0.74 us, so the slow edges of the pattern were not examined further. No transistor run of the line sweep was made to compare with the model's line regulation.
