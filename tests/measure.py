@@ -175,6 +175,36 @@ def _():
     assert failed and not figures, figures
 
 
+@check("droop: onset and burst of a known droop, larger bump in both orders")
+def _():
+    for first, second in ((0.03, 0.01), (0.01, 0.03), (-0.02, -0.03)):
+        figures, failed = run("droop_burst.sp", {"first": first, "second": second, "final": 1.34})
+        assert not failed, "ngspice reported an error"
+        assert abs(figures["t_1ma_ns"] - 20) < 0.2, (first, second, figures)
+        expected = 1000 * max(first, second)
+        assert abs(figures["burst_mv"] - expected) < 0.1, (first, second, figures, expected)
+
+
+@check("droop: a wiggle inside 10 mV is not the first minimum")
+def _():
+    figures, failed = run("droop_burst.sp", {"first": -0.05, "second": -0.06, "final": 1.34})
+    assert not failed, "ngspice reported an error"
+    assert abs(figures["burst_mv"] + 50) < 0.1, figures
+
+
+@check("droop: an output that never falls gives no burst")
+def _():
+    figures, failed = run("droop_burst.sp", {"dip": 1.395, "low": 1.395})
+    assert not failed, "ngspice reported an error"
+    assert "burst_mv" not in figures and "t_1ma_ns" not in figures, figures
+
+
+@check("droop: a missing waveform fails")
+def _():
+    figures, failed = run("droop_burst.sp", drop="let dr_v")
+    assert failed and "burst_mv" not in figures, figures
+
+
 def main():
     missed = 0
     for name, function in CHECKS:
