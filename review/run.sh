@@ -43,3 +43,4 @@ sim stability --corner tt --at iload=0.02 -D netlist="$out/cm_removed" --out "$o
 sim load_step --corner tt -D netlist="$out/cm_removed" --out "$out/run_cm_removed_step"
 sim array_leak --corner ff_hot --out "$out/run_leak"
 sim fda_step --corner tt,ff_hot --out "$out/run_fda"
+sim psrr_paths --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out "$out/run_paths"

@@ -83,3 +83,38 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 -60 0 0 {name=M4 W=20 L=0.15 nf=1 mult=2
 C {lab_pin.sym} 820 -300 0 0 {name=l1 lab=PBIAS}
 C {lab_wire.sym} 720 -20 0 0 {name=l2 lab=X}
 C {lab_wire.sym} 1080 -60 0 0 {name=l3 lab=Y}
+T {start-up hold} 1260 -540 0 0 0.4 0.4 {}
+T {While the bias is dead PBIAS sits at VIN, M9 pulls K to NBIAS
+and M10 holds the gate at VIN, so the array stays off. C1 keeps
+K low until M9 conducts, and lvt lets M10 lead the array as VIN
+rises. Once the bias runs, M8 lifts K to VIN and M10 is off.} 1260 -515 0 0 0.2 0.2 {}
+N 900 -420 1530 -420 {lab=VIN}
+N 1200 240 1600 240 {lab=VSS}
+N 1280 -360 1280 -420 {lab=VIN}
+N 1280 -330 1250 -330 {lab=VIN}
+N 1250 -330 1250 -420 {lab=VIN}
+N 1280 -300 1280 -210 {lab=GATE}
+N 1320 -330 1340 -330 {lab=K}
+N 1340 -330 1340 -250 {lab=K}
+N 1340 -250 1500 -250 {lab=K}
+N 1500 -360 1500 -420 {lab=VIN}
+N 1500 -330 1530 -330 {lab=VIN}
+N 1530 -330 1530 -420 {lab=VIN}
+N 1420 -330 1460 -330 {lab=PBIAS}
+N 1420 -40 1460 -40 {lab=PBIAS}
+N 1500 -300 1500 -250 {lab=K}
+N 1500 -250 1500 -160 {lab=K}
+N 1500 -160 1500 -70 {lab=K}
+N 1500 -160 1600 -160 {lab=K}
+N 1600 -100 1600 240 {lab=VSS}
+N 1500 -10 1500 20 {lab=NBIAS}
+N 1500 -40 1530 -40 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 -330 0 0 {name=M8 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 -40 0 0 {name=M9 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -330 0 1 {name=M10 W=10 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -130 0 0 {name=C1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1420 -330 0 0 {name=l4 lab=PBIAS}
+C {lab_pin.sym} 1420 -40 0 0 {name=l5 lab=PBIAS}
+C {lab_pin.sym} 1500 20 0 0 {name=l6 lab=NBIAS}
+C {lab_pin.sym} 1530 -40 0 1 {name=l7 lab=VSS}
+C {lab_wire.sym} 1420 -250 0 0 {name=l8 lab=K}
