@@ -283,3 +283,170 @@ and the output device leaves saturation. Above 0.3 V on OUT the share is about
 half and a knee below which the falling half's share drops, and the FDA is
 also fitted on a replay of the transistors' own load step. The same corner
 then reads 185 mV against 181 mV.
+
+# Supply rejection and the dead reference
+
+The runs below are `signoff sim` runs on the schematic netlists, because the
+amplifier and the buffer no longer match their drawn layouts. Where a line says
+"FDA extracted", a scratch configuration simulated the FDA's layout with the
+other blocks as schematics. The circuit kept at the end has cascoded output
+mirrors and a 3 pF supply feed-forward in the amplifier, and a start-up hold in
+the amplifier and the buffer that keeps the array off while the bias or the
+reference is dead.
+
+## What the supply paths are
+
+`review/psrr_paths.sp` (`make review`) wires the core with one supply pin for
+each block, puts 1 V of ripple on one pin at a time at 10 kHz and 20 mA, and
+then on all of them together. On the first circuit it reproduced the plan's
+table to the third digit (33.7 dB at ss_cold, 43.3 dB at tt).
+
+Every path but the FDA's reaches VOUT the same way. To keep the array's
+current while its source moves, the loop must move the gate, so OUT must move
+by the ripple, and the amplifier has to supply the current that OUT's own load
+draws for that swing. That load is C1 (12 pF to VOUT, 0.75 uS at 10 kHz) and
+the output mirrors' conductance. VOUT then moves by that current over beta Gm
+(about 120 uS at 20 mA). At tt the pull-down M8 and M9 held 2.5 uS to VSS, and
+M7, whose drain follows VIN through the diode M10, fed back 2.6 uS from VIN, so
+the amplifier's path cancelled the array's. At ss_cold OUT sits at 0.18 V, the
+pull-down's conductance there nearly doubles (4.7 uS, against 1.4 uS for M7 at
+1.1 V), and the cancellation failed. The buffer's and the bias's paths are the
+PBIAS sources in the buffer seen from two pins, and they cancel each other on
+the chip.
+
+So the gate was made to follow VIN in two steps. Cascodes on M7, M8 and M9 take
+OUT's conductance to VSS, and with it M7's feed from VIN, from about 3 to 5 uS
+down to about 1 uS at ss_cold and less elsewhere. C2 (3 pF from VIN into A)
+is mirrored twice into OUT, so the ripple itself supplies part of C1's current.
+Note that a ripple on the array's own pin can only reach the gate through the
+loop, so the array's path on its own stays near the loop gain at 10 kHz (about
+0.008 in quadrature). The feed-forward shows up as a path of the amplifier's
+pin that cancels it.
+
+VOUT per volt of ripple on one pin, final circuit, 20 mA, 10 kHz, schematic
+(`make review`, run `psrr_paths`):
+
+| Path | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| pass array | +0.0038 +0.0072j (41.8 dB) | +0.0082 +0.0081j (38.8 dB) | +0.0052 +0.0089j (39.8 dB) | +0.0053 +0.0069j (41.2 dB) |
+| amplifier | -0.0034 -0.0028j (47.1 dB) | -0.0031 -0.0031j (47.2 dB) | -0.0046 -0.0034j (44.8 dB) | -0.0045 -0.0026j (45.7 dB) |
+| buffer | -0.0018 -0.0034j (48.2 dB) | -0.0033 -0.0032j (46.7 dB) | -0.0024 -0.0041j (46.4 dB) | -0.0023 -0.0029j (48.5 dB) |
+| bias | +0.0017 +0.0034j (48.5 dB) | +0.0033 +0.0032j (46.9 dB) | +0.0023 +0.0040j (46.7 dB) | +0.0027 +0.0028j (48.2 dB) |
+| FDA | under 0.0001 (90 dB) | under 0.0001 (92 dB) | 0.0001 (78 dB) | 0.0012 (59 dB) |
+| all (row) | 47.2 dB | 43.0 dB | 45.3 dB | 47.5 dB |
+
+The `psrr` bench gives the same 47.2, 43.0, 45.3 and 47.5 dB, and 43.0 dB at
+ss_cold with the FDA extracted. At 1 MHz it reads 6.1 to 8.0 dB, against 3.9
+to 5.3 dB before. Only the array's own path is still under 40 dB (ss_cold and
+ss_hot), for the reason above.
+
+## Cascodes without headroom at ss_cold
+
+With the cascode gates on NBIAS, OUT at 0.18 V leaves the mirror and its
+cascode about 0.09 V each at ss_cold, and both sit at the edge of saturation.
+A sweep of an ideal cascode bias gave 34.8, 39.9, 38.0 and 31.6 dB at 0.60,
+0.65, 0.70 and 0.75 V, so a fixed bias works only in a narrow window. Cascodes
+that take their gates from their own mirror gates (A for M7, B for M8 and M9)
+track the mirror's current and corner, and W = 80 um puts the mirror drains near
+0.1 V. They are kept.
+
+## Feed-forward capacitor that held the amplifier
+
+With 6.5 pF in C2 the row read 45.8 dB at ss_cold and 58 to 61 dB elsewhere,
+but A then took several microseconds to recover from a large swing. A 1 us
+supply ramp lifts OUT through C2 and turns the array off, and the amplifier's
+2 uA then needs about 15 us to bring VOUT back at ss_cold. `load_step` saw its
+level before the step 10 mV high there, and the release settling at tt grew
+from 3.2 to 4.9 us. With 3 pF both are back to the first circuit's figures and
+the row keeps 3 dB of margin.
+
+## Output held up while the reference is dead
+
+Two causes were found with the inner nodes saved. While the bias is dead
+(VIN under about 1.1 V) the gate floats, as noted above, and also the
+follower, whose input OUT lags the gate, pulls the gate down through R1. Once
+the bias runs, the ff_hot end state is not the follower's leakage. With REF at
+0 V the REF-side device of the pair is a switch from TAIL onto A, so the loop
+still regulates FB to about V(A) minus the lvt Vsg, which is 0.24 V at ff_hot
+(VOUT 0.56 V) and 0.06 V at tt. A follower at L = 0.5 lifted the gate 0.14 V
+but only brought VOUT from 0.56 to 0.43 V.
+
+The kept circuit has two detectors, one in each block that acts. In the buffer,
+M9 pulls K to NBIAS while PBIAS sits at VIN, and the lvt M10 then holds the
+gate at VIN. In the amplifier, KE does the same, and KR rises while REF is under
+about 0.3 V or while the bias is dead. A high KR pulls OUT to VIN through M20
+and discharges VOUT through M21. Nothing in them draws current at rest (the
+quiescent run reads 34.9 uA at tt against 35.1 uA). The normal start-up, where
+REF ramps with VIN, is held until REF passes the detector, so `startup` now
+reads 10.7 to 29.9 us over the corners and loads, against 9.6 to 14.4 us for
+the first circuit at tt, ss_cold and ff_hot (limit 50 us).
+
+`startup_vref_low`, highest VOUT (V), schematic:
+
+| Circuit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| first circuit, no load | 0.77 | 0.42 | 0.84 | 1.06 |
+| kept, no load | 0.078 | 0.062 | 0.101 | 0.090 |
+| kept, 20 mA | 0.001 | 0.001 | 0.001 | 0.001 |
+
+## Attempts on the two rows
+
+Each attempt was run on `startup_vref_low` at every corner, or on
+`psrr_paths` at every corner, with the other benches named.
+
+1. Cascodes with gates on NBIAS: 38.0, 43.0, 41.3 and 43.4 dB (ss_cold, tt,
+   ss_hot, ff_hot).
+2. As 1 with 6.5 pF in C2: 41.9, 56.7, 54.4 and 56.5 dB. `line_step` at tt
+   and no load fell from 182 to 165 mV.
+3. Buffer hold of the gate (lvt, 2 um) and OUT (1 um), and a REF detector that
+   grounds B: 0.61, 0.23, 0.66 and 0.95 V (tt, ss_cold, ss_hot, ff_hot). The
+   hold lost to the follower pulling the gate down through R1.
+4. Stronger holds (10 um and 4 um lvt): 0.25, 0.21, 0.26 and 0.77 V. At ff_hot
+   the end state stayed at 0.31 V (the pair, above).
+5. As 4 with B shorted to NBIAS while the bias is dead, a VOUT discharge and a
+   capacitor holding K low: VOUT went to VIN at ff_hot, because the short fed
+   B's current into NBIAS and upset the reference.
+6. A switch under R1 while the bias is dead: 1.21, 1.32, 1.16 and 1.11 V. X
+   floated up to the gate, and when the bias started the shunt pulled the gate
+   down.
+7. Amplifier detectors KE and KR, OUT held and VOUT discharged while either is
+   high: 0.07, 0.05, 0.09 and 0.09 V, but OUT was then held also at every
+   start with REF at 0.6 V, `startup_held` at tt grew from 4.9 to 19.6 us, and
+   `load_step` began its step 12 mV high.
+8. OUT held only through KR, so a live REF releases it, self-biased cascodes
+   and 6.5 pF: both rows met (45.8 dB worst), but see the feed-forward failure
+   above. With 3 pF this is the kept circuit.
+
+## Rows of the kept circuit
+
+Schematic runs of the benches in `benches/` on the worktree netlists. The last
+column is the first circuit run the same way, at tt, ss_cold, ss_hot and ff_hot.
+
+| Row | tt | ss_cold | ss_hot | ff_hot | first circuit |
+|---|---|---|---|---|---|
+| psrr_10k (dB) | 47.2 | 43.0 | 45.3 | 47.5 | 43.3, 33.7, 41.7, 44.1 |
+| phase_margin, worst of 0, 1, 20 mA (deg) | 63.1 | 60.6 | 62.6 | 66.4 | 61.6, 59.7, not run, not run |
+| small_step (%) | 5.4 | 4.3 | 4.5 | 3.2 | not run |
+| buffer_step (%) | 0.05 | 0.07 | 0.04 | 0.05 | not run |
+| function (mV) | 1.2 | 1.5 | 1.5 | 3.5 | 8.3, 6.8, 8.7, 17.0 |
+| startup_held (us) | 5.0 | 10.3 | 3.5 | 2.0 | 4.9, 8.9, not run, 2.0 |
+| load_step undershoot (mV) | 184.7 | 171.2 | 204.8 | 186.0 | 185.2, 171.7, 204.7, 186.0 |
+| release overshoot (mV) | 197.7 | 173.3 | 222.3 | 222.2 | 195.7, 169.2, 221.1, 220.4 |
+| release settling (us) | 3.26 | 3.07 | 3.68 | 3.29 | 3.19, 3.25, 3.68, 3.11 |
+| line_step, no load (mV) | 172 | 182 | 176 | 165 | 182, 182, 189, 178 |
+| line_step, 20 mA (mV) | 129 | 137 | 127 | 120 | 133, 141, 132, 125 |
+
+With the FDA extracted the step at tt reads 195.2 mV of undershoot and 201.4 mV
+of release overshoot, against 195.1 and 198.0 mV for the first circuit run the
+same way. The release is 2 to 4 mV higher because the cascodes give the
+amplifier more gain at no load. `fda_step` rests at 0.03 uA at ff_hot.
+
+Mismatch, 30 samples a case, schematic: at 1.7 V and 20 mA VOUT stays within
+1.3826 to 1.4098 V, and at 1.95 V and no load within 1.3828 to 1.4119 V, at
+every corner (ss_cold at 1.7 V and ff_hot at 1.95 V give 1.3826 to 1.4074 V and
+1.3866 to 1.4119 V).
+
+`line_step` at no load still misses. During the 500 ns edge the gate follows
+VIN better than before, but the FDA's droop sense reads the supply rise as a
+droop and pulls the gate down, and afterwards the 16 uA of divider and bleed
+are all that bring VOUT back.
