@@ -33,6 +33,24 @@ proc tie {x1 y1 x2 y2} {
     draw viali $x1 $y1 $x2 $y2
 }
 
+# The straight bars of a generator's guard ring centred at x y, given the
+# ring's outer half sizes and the half lengths of its contacted bars
+proc ring {x y outer_x outer_y bar_x bar_y} {
+    set inner_x [expr {$outer_x - 0.17}]
+    set inner_y [expr {$outer_y - 0.17}]
+    tie [expr {$x - $bar_x}] [expr {$y + $inner_y}] [expr {$x + $bar_x}] [expr {$y + $outer_y}]
+    tie [expr {$x - $bar_x}] [expr {$y - $outer_y}] [expr {$x + $bar_x}] [expr {$y - $inner_y}]
+    tie [expr {$x - $outer_x}] [expr {$y - $bar_y}] [expr {$x - $inner_x}] [expr {$y + $bar_y}]
+    tie [expr {$x + $inner_x}] [expr {$y - $bar_y}] [expr {$x + $outer_x}] [expr {$y + $bar_y}]
+}
+
+# A small device in its own guard ring, contacted on all four bars; ox oy
+# are the ring's outer half sizes
+proc part {device params x y ox oy} {
+    place $device [dict merge $params {guard 1 full_metal 1}] $x $y
+    ring $x $y $ox $oy [expr {$ox - 0.48}] [expr {$oy - 0.48}]
+}
+
 # Straight wires by centre line and half width
 proc hbar {layer y half x1 x2} {
     draw $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]

@@ -9,6 +9,20 @@ proc vias1 {x1 y1 x2 y2} {
     draw via1 $x1 $y1 $x2 $y2
 }
 
+# Via stacks (cut types drawn with their border, metal with the extra enclosure)
+proc via1 {x y {dir v}} {
+    if {$dir eq "v"} {lassign {0.13 0.16} dx dy} else {lassign {0.16 0.13} dx dy}
+    cut via1 $x $y 0.13 metal1 $dx $dy metal2 $dx $dy
+}
+
+proc via2 {x y} {
+    cut via2 $x $y 0.14 metal2 0.185 0.185 metal3 0.165 0.165
+}
+
+proc via3 {x y} {
+    cut via3 $x $y 0.16 metal3 0.19 0.19 metal4 0.165 0.165
+}
+
 load euryldo_buf
 
 # Placement
@@ -145,6 +159,81 @@ draw metal1 -26.2 [expr {$resistor_y - 0.9}] -25.8 [expr {$resistor_y + 0.125}]
 tie -24.0 [expr {$resistor_y - 0.825}] 24.0 [expr {$resistor_y - 0.655}]
 draw metal1 -26.2 [expr {$resistor_y - 0.9}] 24.06 [expr {$resistor_y - 0.58}]
 vias1 -26.1 [expr {$resistor_y - 0.87}] 23.9 [expr {$resistor_y - 0.61}]
+
+# Start-up hold, above the sink: M10 under the GATE rail with M8 beside it
+# in one VIN well, M9 on the NBIAS strap, and C1 over them with its bottom
+# plate (VSS) facing them. K is the gate of M10 and C1's top plate.
+set hold_x 28.0
+set hold_y 3.655
+set m8_x 20.605
+set m8_y 4.6
+set m9_x 29.0
+set m9_y -1.6
+set c1_x 14.68
+set c1_y 0.85
+part sky130_fd_pr__pfet_01v8_lvt {w 2.5 l 0.5 nf 4} $hold_x $hold_y 2.235 2.165
+part sky130_fd_pr__pfet_01v8 {w 0.42 l 8 nf 1} $m8_x $m8_y 4.8 1.125
+part sky130_fd_pr__nfet_01v8 {w 1 l 1 nf 1} $m9_x $m9_y 1.3 1.37
+
+# C1 turned sideways, so its top plate faces the devices
+set c1 [place sky130_fd_pr__cap_mim_m3_1 {w 10 l 10 nx 1 ny 1} $c1_x $c1_y]
+select cell $c1
+sideways
+select cell $c1
+lassign [box values] x1 y1 x2 y2
+move to [expr {$c1_x - ($x2 - $x1) / 2.0}] [expr {$c1_y - ($y2 - $y1) / 2.0}]
+select clear
+
+# VIN: M10's ring up to the PBIAS row's ring, M8's ring beside it, and the
+# sources to their rings (M10's middle one through its lower bar)
+tie 29.0 [expr {$row_y - 1.74}] 30.0 [expr {$row_y - 1.57}]
+vbar metal1 29.5 0.115 [expr {$hold_y + 2.0}] [expr {$row_y - 1.6}]
+draw metal1 24.7 4.45 25.95 4.75
+draw metal1 25.9 3.5 26.5 3.8
+draw metal1 29.5 3.5 30.1 3.8
+via1 $hold_x 3.0
+vbar metal2 $hold_x 0.15 1.415 3.16
+via1 $hold_x [expr {$hold_y - 2.08}] h
+
+# GATE: M10's drains up to the rail
+foreach dx {-0.79 0.79} {
+    via1 [expr {$hold_x + $dx}] 4.7
+    vbar metal2 [expr {$hold_x + $dx}] 0.15 4.54 6.3
+}
+
+# K: M10's gates, M8's and M9's drains, and C1's top plate
+draw metal1 [expr {$hold_x - 1.185}] [expr {$hold_y - 1.685}] [expr {$hold_x + 1.185}] [expr {$hold_y - 1.455}]
+via1 27.0 [expr {$hold_y - 1.57}] h
+vbar metal2 27.0 0.15 0.15 2.245
+via1 16.46 $m8_y
+vbar metal2 16.46 0.15 0.15 4.76
+via1 28.355 $m9_y
+vbar metal2 28.355 0.15 -1.76 0.45
+hbar metal2 0.3 0.15 16.31 28.505
+via2 22.1 0.3
+via3 22.1 0.3
+draw metal3 21.85 0.05 22.35 0.55
+hbar metal4 0.3 0.15 [expr {$c1_x + 5.0}] 22.265
+
+# PBIAS out past the row's ring and down to M9's and M8's gates
+hbar metal1 [expr {$row_y + 1.14}] 0.115 29.8 30.915
+vbar metal1 30.8 0.115 -1.0 [expr {$row_y + 1.255}]
+via1 30.8 -0.825 h
+hbar metal2 -0.825 0.13 29.0 30.96
+via1 $m9_x -0.825 h
+hbar metal1 0.9 0.115 23.85 30.915
+via1 24.0 0.9 h
+vbar metal2 24.0 0.15 0.74 4.2
+via1 24.0 4.07 h
+
+# NBIAS to M9's source, and M9's ring and C1's bottom plate to VSS
+via1 29.645 $m9_y
+vbar metal2 29.645 0.15 -4.14 -1.44
+via1 29.645 -3.98
+via1 27.785 -2.2
+vbar metal2 27.785 0.15 -4.5 -2.04
+draw metal3 9.0 -5.0 10.5 -4.2
+via2 9.75 -4.75
 
 # Ports
 pin VIN metal2 -31.0 11.0 -29.0 12.0
