@@ -30,11 +30,11 @@ The amplifier, the buffer and the FDA are drawn in Magic, each by a short Tcl sc
 
 | Block | Size (um) | Wiring (fF) | Matching |
 |---|---|---|---|
-| `euryldo_ea` | 87 x 102 | 914 | pair in two rows of two-finger units, ABBA over BAAB, with a TAIL dummy at each end, in its own TAIL well; NMOS loads and mirrors interdigitated in one row (O A B C O O C B A O) and PMOS mirror in one row (O C O), with dummies; C_c as 4 x 4 units of 19 um, bottom plates on CC (VOUT) |
-| `euryldo_buf` | 62 x 22 | 304 | PBIAS sources in one VIN well (M1 x 6, M7, M7, M1 x 6); follower as 40 fingers in a well on GATE; level shift in a well on Y; shunt beside the GATE strap; damping resistor as one bar |
+| `euryldo_ea` | 131 x 102 | 1244 | pair in two rows of two-finger units, ABBA over BAAB, with a TAIL dummy at each end, in its own TAIL well; NMOS loads and mirrors interdigitated in one row (O A B C P P C B A O) with dummies, their cascodes beside it (MC8 and MC9 interleaved in one diffusion); PMOS mirror in one row (O C O); C_c as 4 x 4 units of 19 um, bottom plates on CC (VOUT), and C2 as 2 x 2 beside it, bottom plates on VIN; start-up detectors at the right end, each in its own ring |
+| `euryldo_buf` | 62 x 22 | 341 | PBIAS sources in one VIN well (M1 x 6, M7, M7, M1 x 6); follower as 40 fingers in a well on GATE; level shift in a well on Y; shunt beside the GATE strap; damping resistor as one bar; start-up hold (M8 to M10) above the sink with C1 drawn over it |
 | `euryldo_fda` | 62 x 101 | 639 | Mo x 4, Mpr, Mo x 4; Msub x 6, Mbs, Msub x 6; Mn2 and Mn3 on both sides of Mn1, and Mp4 and Mp5 on both sides of Mp3; Mon x 2, Mnr, Mon x 2; Mpsub x 3, Mbp, Mpsub x 3; C_f, C2 and Cb with bottom plates on VOUT, VOUT and VIN |
 
-Of the amplifier's 914 fF of wiring, 554 fF lie from CC to OUT beside the MIM units, about 5% of C_c. A single 19 um unit extracted alone shows 32 fF of such coupling, so it comes from how the kit's extraction treats a MIM unit rather than from the wiring. It is kept, which errs towards a slower loop. The FDA's resistors are drawn as the generator's straight segments (Rb as 2 x 12.5 um, Rn as 4 x 15 um). The kit's model adds an end resistance to each segment, so the extraction simulates a few percent more than the schematic's single bar, which the LVS does not compare.
+Of the amplifier's 1244 fF of wiring, 554 fF lie from CC to OUT beside C_c's MIM units, about 5% of C_c, and 138 fF from VIN to A beside C2's. A single 19 um unit extracted alone shows 32 fF of such coupling, so it comes from how the kit's extraction treats a MIM unit rather than from the wiring. It is kept, which errs towards a slower loop. The FDA's resistors are drawn as the generator's straight segments (Rb as 2 x 12.5 um, Rn as 4 x 15 um). The kit's model adds an end resistance to each segment, so the extraction simulates a few percent more than the schematic's single bar, which the LVS does not compare.
 
 The pass array, the divider and the bias are not drawn. One planted layout fault (`tests/faults/ea_pair_drain_open.patch`, in the amplifier's configuration) leaves one pair unit's drain open, and the LVS refuses it.
 
@@ -45,15 +45,15 @@ Two planted circuit faults sit in `signoff/euryldo.toml`. `tests/faults/cf_open.
 | Cell | Contents | Design current at tt, no load |
 |---|---|---|
 | `euryldo_bias` | beta-multiplier reference (K = 8, res_high_po) with a start-up branch that works with VIN static | 1.2 uA |
-| `euryldo_ea` | lvt PMOS pair in its own well, NMOS mirror loads (W/L = 32, L = 2), push-pull output of ratio 2, C_c = 12 pF (MIM) | 2.5 uA |
-| `euryldo_buf` | flipped source follower: lvt PMOS follower in its own well at 4 uA, a PMOS level shift that lifts the NMOS shunt's gate above the follower's drain, a 55 kohm damping resistor | 7 uA |
+| `euryldo_ea` | lvt PMOS pair in its own well, NMOS mirror loads (W/L = 32, L = 2) with lvt cascodes on the output mirrors, push-pull output of ratio 2, C_c = 12 pF (MIM), C2 = 3 pF from VIN into the pull-up mirror; detectors that hold OUT at VIN while the bias is dead or VREF is under about 0.3 V | 2.5 uA |
+| `euryldo_buf` | flipped source follower: lvt PMOS follower in its own well at 4 uA, a PMOS level shift that lifts the NMOS shunt's gate above the follower's drain, a 55 kohm damping resistor; an lvt pull-up that holds the gate at VIN while the bias is dead | 7 uA |
 | `euryldo_fda` | droop half: C_f = 2 pF onto the gate of a PMOS sense at 4 uA, biased through 28 kohm from a replica that 4 pF holds to VIN, 2 uA threshold, 24 times into the gate and OUT; rise half: 0.5 pF onto a biased NMOS at 2 uA, 1 uA threshold, into OUT and the gate | 7 uA |
 | `euryldo_pass` | 600 pfet_01v8 fingers of 10 x 0.18 um, a 3 pF Miller capacitor from the gate to VOUT, one sense finger of 1/1500 for the amplifier's tail | none |
 | `euryldo_div` | seven res_high_po units of L = 143 um (ratio 7/3), C_ff = 0.15 pF, 15 uA bleed | 1.3 + 15 uA |
 
 The design currents are sizing targets; the measured total is the quiescent row above. The top cell `spice/euryldo.spice` wires the six leaf cells. Each leaf is a drawn xschem schematic in `xschem/`, with the reason for each unusual size beside its device; the schematic is the source, and `make` netlists it.
 
-The circuit departs from the plan in two places, each with its runs in `doc/failures.md`. No sense finger feeds the buffer, because a load-proportional share in the shunt made its loop unstable at 20 mA, so the buffer's gate node is 6 to 9 kohm rather than 500 and 150 ohm. A 3 pF Miller capacitor across the array couples VOUT to the gate with no delay instead. Without it the gate break at 20 mA still gives 55 deg at tt, but the 0 to 20 mA step at tt loses regulation (`make review`). The FDA's senses are not the plan's 1 kohm common gate: each half couples its own capacitor onto the gate of a biased transistor, the droop half's PMOS referred to VIN. A 4 uA common gate (8.7 kohm) delayed the FDA by about 20 ns, and a regulated one rang. Both halves rest off, so small supply ripple does not reach the gate (PSRR at tt is 43.3 dB with C_f and with C_f opened, `make review`). The FDA draws about 7 uA at rest against the plan's 6 uA.
+The circuit departs from the plan in two places, each with its runs in `doc/failures.md`. No sense finger feeds the buffer, because a load-proportional share in the shunt made its loop unstable at 20 mA, so the buffer's gate node is 6 to 9 kohm rather than 500 and 150 ohm. A 3 pF Miller capacitor across the array couples VOUT to the gate with no delay instead. Without it the gate break at 20 mA still gives 59 deg at tt, but the 0 to 20 mA step at tt loses regulation (`make review`). The FDA's senses are not the plan's 1 kohm common gate: each half couples its own capacitor onto the gate of a biased transistor, the droop half's PMOS referred to VIN. A 4 uA common gate (8.7 kohm) delayed the FDA by about 20 ns, and a regulated one rang. Both halves rest off, so small supply ripple does not reach the gate (PSRR at tt is 43.3 dB with C_f and with C_f opened, `make review`). The FDA draws about 7 uA at rest against the plan's 6 uA.
 
 ## Using it
 
