@@ -4,189 +4,360 @@ K {}
 V {}
 S {}
 E {}
-T {euryldo_fda: fast detector amplifier} -280 -780 0 0 0.6 0.6 {}
-T {droop sense} 60 -660 0 0 0.4 0.4 {}
-T {droop path} 700 -660 0 0 0.4 0.4 {}
-T {rise path} 980 -660 0 0 0.4 0.4 {}
-T {sinks and sources} 1520 -660 0 0 0.4 0.4 {}
-T {Short channels keep the gate load on N1 small,
-so the sinks turn on within a few ns. L = 0.18
-keeps their leakage at ff_hot under 0.03 uA.
-They are off at rest, so mismatch does not matter.} 1320 260 0 0 0.2 0.2 {}
-T {rise sense} 860 -320 0 0 0.4 0.4 {}
-T {3 uA against the 2 uA of Mon
-keeps the sources off at rest,
-with margin for mismatch. A rise
-of about 15 mV on SN turns them on.} 980 -360 0 0 0.2 0.2 {}
-T {About 0.5 pF couples a
-rising VOUT onto the
-gates of Mon.} 1250 -340 0 0 0.2 0.2 {}
-T {About 2 pF holds BN still
-at the frequencies of the
-rise path, so SN sees Rn
-to a quiet bias.} 1030 0 0 0 0.2 0.2 {}
-T {About 65 kohm with the 0.5 pF
-of C2. SN follows a rise faster
-than about 30 ns and returns
-to BN after it.} 1190 0 0 0 0.2 0.2 {}
-T {Replica of one Mo unit
-at 0.5 uA.} -200 -440 0 0 0.2 0.2 {}
-T {About 4 pF holds B to VIN
-at the frequencies of a droop,
-so SP sees Rb to a quiet bias.} 240 -520 0 0 0.2 0.2 {}
-T {About 28 kohm with C1 gives a 56 ns time
-constant. A fall faster than about 0.25 V/us
-lifts the current of Mo past the threshold,
-and a slower one does not.} 200 -300 0 0 0.2 0.2 {}
-T {About 2 pF couples a falling
-VOUT onto the gates of Mo.
-MIM bottom plate (c1) on VOUT,
-where its substrate capacitance
-costs nothing; top plate on SP.
-C2 likewise, and Cb has its
-bottom plate on VIN.} 200 -80 0 0 0.2 0.2 {}
-T {4 uA at rest, rising
-exponentially as SP falls.} 560 -440 0 0 0.2 0.2 {}
-T {Twelve separate units, 6 uA against the 4 uA of Mo
-at rest, keep N1 low with margin for mismatch. Mo
-passes them once SP has fallen about 14 mV. Separate
-units let their mismatch average.} 800 260 0 0 0.2 0.2 {}
-N -280 -560 0 -560 {lab=VIN}
-N 0 -560 200 -560 {lab=VIN}
-N 200 -560 760 -560 {lab=VIN}
-N 760 -560 960 -560 {lab=VIN}
-N 960 -560 1160 -560 {lab=VIN}
-N 1160 -560 1560 -560 {lab=VIN}
-N 1560 -560 1760 -560 {lab=VIN}
-N -280 240 760 240 {lab=VSS}
-N 760 240 960 240 {lab=VSS}
-N 960 240 1560 240 {lab=VSS}
-N 1560 240 1760 240 {lab=VSS}
-N 200 -560 200 -480 {lab=VIN}
-N 40 -480 80 -480 {lab=B}
-N 80 -480 80 -420 {lab=B}
-N 80 -420 0 -420 {lab=B}
-N 0 -450 0 -420 {lab=B}
-N 0 -420 0 -360 {lab=B}
-N 0 -360 0 -270 {lab=B}
-N 0 -360 200 -360 {lab=B}
-N 200 -360 330 -360 {lab=B}
-N 200 -420 200 -360 {lab=B}
-N 0 -240 0 -210 {lab=VSS}
-N 0 -210 0 -180 {lab=VSS}
-N -40 -240 -80 -240 {lab=NBIAS}
-N 360 -340 360 -320 {lab=VSS}
-N 390 -360 520 -360 {lab=SP}
-N 160 20 520 20 {lab=SP}
-N 520 20 520 -360 {lab=SP}
-N 520 -360 520 -480 {lab=SP}
-N 520 -480 720 -480 {lab=SP}
-N 0 -480 0 -510 {lab=VIN}
-N 0 -510 0 -560 {lab=VIN}
-N -280 -120 160 -120 {lab=VOUT}
-N 160 -120 160 -40 {lab=VOUT}
-N 760 -480 760 -510 {lab=VIN}
-N 760 160 760 190 {lab=VSS}
-N 960 160 960 190 {lab=VSS}
-N 760 -510 760 -560 {lab=VIN}
-N 760 190 760 240 {lab=VSS}
-N 960 190 960 240 {lab=VSS}
-N 760 -450 760 -120 {lab=N1}
-N 760 -120 760 60 {lab=N1}
-N 760 60 760 130 {lab=N1}
-N 760 60 960 60 {lab=N1}
-N 960 60 1000 60 {lab=N1}
-N 1000 60 1000 160 {lab=N1}
-N 960 130 960 60 {lab=N1}
-N 960 -480 960 -510 {lab=VIN}
-N 1160 -480 1160 -510 {lab=VIN}
-N 960 -510 960 -560 {lab=VIN}
-N 1160 -510 1160 -560 {lab=VIN}
-N 960 -450 960 -380 {lab=N3}
-N 960 -380 1160 -380 {lab=N3}
-N 1160 -380 1200 -380 {lab=N3}
-N 1200 -380 1200 -480 {lab=N3}
-N 1160 -450 1160 -380 {lab=N3}
-N 1560 -480 1560 -510 {lab=VIN}
-N 1560 160 1560 190 {lab=VSS}
-N 1760 -480 1760 -510 {lab=VIN}
-N 1760 160 1760 190 {lab=VSS}
-N 1560 -510 1560 -560 {lab=VIN}
-N 1560 190 1560 240 {lab=VSS}
-N 1760 -510 1760 -560 {lab=VIN}
-N 1760 190 1760 240 {lab=VSS}
-N 1200 -480 1520 -480 {lab=N3}
-N 1000 160 1520 160 {lab=N1}
-N 1560 -450 1560 -160 {lab=GATE}
-N 1560 -160 1560 130 {lab=GATE}
-N 1560 -160 1920 -160 {lab=GATE}
-N 1760 -450 1760 -40 {lab=OUT}
-N 1760 -40 1760 130 {lab=OUT}
-N 1760 -40 1920 -40 {lab=OUT}
-N 1000 -270 1000 -290 {lab=VIN}
-N 1000 -240 1000 -270 {lab=VIN}
-N 1000 -210 1000 -160 {lab=BN}
-N 1000 -160 1000 -130 {lab=BN}
-N 1040 -100 1040 -160 {lab=BN}
-N 1040 -160 1000 -160 {lab=BN}
-N 1040 -100 1100 -100 {lab=BN}
-N 1100 -100 1170 -100 {lab=BN}
-N 1100 -100 1100 -80 {lab=BN}
-N 1000 -100 1000 -70 {lab=VSS}
-N 1000 -70 1000 -20 {lab=VSS}
-N 1000 -20 1100 -20 {lab=VSS}
-N 1100 -20 1200 -20 {lab=VSS}
-N 1200 -20 1400 -20 {lab=VSS}
-N 1200 -80 1200 -20 {lab=VSS}
-N 1230 -100 1300 -100 {lab=SN}
-N 1300 -100 1360 -100 {lab=SN}
-N 1300 -180 1300 -100 {lab=SN}
-N 1300 -240 1300 -260 {lab=VOUT}
-N 1200 -380 1400 -380 {lab=N3}
-N 1400 -380 1400 -130 {lab=N3}
-N 1400 -100 1400 -70 {lab=VSS}
-N 1400 -70 1400 -20 {lab=VSS}
-C {iopin.sym} -280 -560 0 1 {name=p1 lab=VIN}
-C {iopin.sym} -280 240 0 1 {name=p2 lab=VSS}
-C {iopin.sym} -280 -120 0 1 {name=p3 lab=VOUT}
-C {iopin.sym} 1920 -160 0 0 {name=p4 lab=GATE}
-C {iopin.sym} 1920 -40 0 0 {name=p5 lab=OUT}
-C {iopin.sym} -280 80 0 1 {name=p6 lab=NBIAS}
-C {iopin.sym} -280 -480 0 1 {name=p7 lab=PBIAS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -10 2 0 {name=C1 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 20 -480 0 1 {name=Mpr W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -20 -240 0 0 {name=Mbs W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -450 2 0 {name=Cb W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 360 -360 1 1 {name=Rb L=25 mult=1 model=res_high_po_0p35 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 740 -480 0 0 {name=Mo[7:0] W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 740 160 0 0 {name=Msub[11:0] W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 980 160 0 1 {name=Mn1 W=1 L=0.18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 940 -480 0 0 {name=Mpsub[5:0] W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -480 0 1 {name=Mp3 W=1 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1540 -480 0 0 {name=Mp5 W=1 L=0.18 nf=1 mult=24 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 160 0 0 {name=Mn2 W=1 L=0.18 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1740 -480 0 0 {name=Mp4 W=1 L=0.18 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 160 0 0 {name=Mn3 W=1 L=0.18 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 160 0 0 {name=l8 lab=NBIAS}
-C {lab_wire.sym} 760 -120 0 0 {name=l9 lab=N1}
-C {lab_pin.sym} 920 -480 0 0 {name=l10 lab=PBIAS}
-C {lab_pin.sym} 1720 -480 0 0 {name=l12 lab=N3}
-C {lab_pin.sym} 1720 160 0 0 {name=l13 lab=N1}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 -240 0 1 {name=Mbp W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 -100 0 1 {name=Mnr W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -50 0 0 {name=Cbn W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -100 1 1 {name=Rn L=60 mult=1 model=res_high_po_0p35 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -210 2 0 {name=C2 W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 -100 0 0 {name=Mon[3:0] W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1000 -290 0 0 {name=l11 lab=VIN}
-C {lab_pin.sym} 1040 -240 0 1 {name=l14 lab=PBIAS}
-C {lab_pin.sym} 1000 -20 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 1300 -260 0 0 {name=l16 lab=VOUT}
-C {lab_wire.sym} 1070 -100 0 0 {name=l17 lab=BN}
-C {lab_wire.sym} 1340 -100 0 0 {name=l18 lab=SN}
-C {lab_wire.sym} 1400 -280 0 0 {name=l19 lab=N3}
-C {lab_wire.sym} 260 -360 0 0 {name=l1 lab=B}
-C {lab_wire.sym} 520 -200 0 0 {name=l2 lab=SP}
-C {lab_pin.sym} -80 -240 0 0 {name=l3 lab=NBIAS}
-C {lab_pin.sym} 0 -180 0 0 {name=l4 lab=VSS}
-C {lab_pin.sym} 360 -320 0 0 {name=l5 lab=VSS}
+T {euryldo_fda: fast detector amplifier} -300 -900 0 0 0.6 0.6 {}
+T {droop sense, slow} 0 -800 0 0 0.4 0.4 {}
+T {Bias replica of one Mo unit at 4 x 0.5 uA.\nThe larger bias keeps B still while\nVOUT creeps back after a supply step.} -60 -420 0 0 0.2 0.2 {}
+T {About 28 kohm with C1 (2 pF): 56 ns.\nSP follows a fall faster than that.} 340 -320 0 0 0.2 0.2 {}
+T {Sixteen units, 8 uA at rest.} 560 -440 0 0 0.2 0.2 {}
+T {slope sense, fast} 900 -800 0 0 0.4 0.4 {}
+T {Cf (1 pF) onto about 7 kohm: 7 ns.\nFD sits about 7 ns times the slope\nbelow BF while VOUT falls.} 1240 -420 0 0 0.2 0.2 {}
+T {Mk (11 uA) and Msub (4 uA)\nhold N1 low against the 8 uA of Mo\nunless VOUT falls faster than about\n1.4 V/us, so the event ends when\nVOUT stops falling.} 1500 120 0 0 0.2 0.2 {}
+T {comparator} 1950 -800 0 0 0.4 0.4 {}
+T {Cascodes keep the drains of\nMo, Mk and Msub off N1, so N1 reaches\nthe threshold of the sinks within a\nfew ns of the start of an event.} 1900 -650 0 0 0.2 0.2 {}
+T {sinks and gate clamp} 2350 -800 0 0 0.4 0.4 {}
+T {Array finger replica at 1.5 uA\n(about 1.5 mA in the array at tt).\nMc stops pulling once GATE nears VR.} 3010 -620 0 0 0.2 0.2 {}
+T {Mc and Mcr sit in wells tied to\ntheir sources, so the clamp keeps\nits headroom at ss_cold.} 2200 -620 0 0 0.2 0.2 {}
+T {Weak on purpose: OUT pulled hard\nalso pulls VOUT down through C_c.} 2600 120 0 0 0.2 0.2 {}
+T {hold-offs} 3350 -800 0 0 0.4 0.4 {}
+T {A falling event discharges HF; 0.5 uA\nbrings it back about 170 ns after\nthe last firing at tt, and Mkr\nholds N3 high meanwhile. HR does the\nsame for the rising half, through Mkf.} 3400 120 0 0 0.2 0.2 {}
+T {rise sense and path} 4500 -800 0 0 0.4 0.4 {}
+T {3 uA against the 2 uA of Mon\nkeeps the sources off at rest.} 5150 -680 0 0 0.2 0.2 {}
+T {Mp5 and Mp4 rest off, so their\nmismatch does not matter.} 5560 -680 0 0 0.2 0.2 {}
+N 120 -550 120 -580 {lab=VIN}
+N 80 -550 60 -550 {lab=B}
+N 60 -550 60 -500 {lab=B}
+N 60 -500 120 -500 {lab=B}
+N 120 -500 120 -520 {lab=B}
+N 120 -500 120 -480 {lab=B}
+N 120 -580 120 -600 {lab=VIN}
+N 120 -600 120 -700 {lab=VIN}
+N 120 0 120 30 {lab=VSS}
+N 80 0 60 0 {lab=NBIAS}
+N 120 -30 120 -50 {lab=B}
+N 120 30 120 50 {lab=VSS}
+N 120 50 120 300 {lab=VSS}
+N 300 -530 300 -550 {lab=B}
+N 300 -470 300 -450 {lab=VIN}
+N 300 -330 300 -350 {lab=SP}
+N 300 -270 300 -250 {lab=B}
+N 280 -300 260 -300 {lab=VSS}
+N 260 -300 260 300 {lab=VSS}
+N 300 -110 300 -130 {lab=SP}
+N 300 -50 300 -30 {lab=VOUT}
+N 620 -550 620 -580 {lab=VIN}
+N 580 -550 560 -550 {lab=SP}
+N 620 -520 620 -500 {lab=PO}
+N 620 -580 620 -600 {lab=VIN}
+N 620 -600 620 -700 {lab=VIN}
+N 1020 -550 1020 -580 {lab=VIN}
+N 980 -550 960 -550 {lab=PBIAS}
+N 1020 -520 1020 -500 {lab=BF}
+N 1020 -580 1020 -600 {lab=VIN}
+N 1020 -600 1020 -700 {lab=VIN}
+N 1020 0 1020 30 {lab=VSS}
+N 980 0 960 0 {lab=BF}
+N 960 0 960 -50 {lab=BF}
+N 960 -50 1020 -50 {lab=BF}
+N 1020 -50 1020 -30 {lab=BF}
+N 1020 -50 1020 -70 {lab=BF}
+N 1020 30 1020 50 {lab=VSS}
+N 1020 50 1020 300 {lab=VSS}
+N 1200 -30 1200 -50 {lab=BF}
+N 1200 30 1200 50 {lab=VSS}
+N 1200 50 1200 300 {lab=VSS}
+N 1200 -330 1200 -350 {lab=FD}
+N 1200 -270 1200 -250 {lab=BF}
+N 1180 -300 1160 -300 {lab=VSS}
+N 1160 -300 1160 300 {lab=VSS}
+N 1400 -330 1400 -350 {lab=FD}
+N 1400 -270 1400 -250 {lab=VOUT}
+N 1570 0 1570 30 {lab=VSS}
+N 1530 0 1510 0 {lab=FD}
+N 1570 -30 1570 -50 {lab=NO}
+N 1570 30 1570 50 {lab=VSS}
+N 1570 50 1570 300 {lab=VSS}
+N 1770 0 1770 30 {lab=VSS}
+N 1730 0 1710 0 {lab=NBIAS}
+N 1770 -30 1770 -50 {lab=NO}
+N 1770 30 1770 50 {lab=VSS}
+N 1770 50 1770 300 {lab=VSS}
+N 2070 -350 2070 -380 {lab=PO}
+N 2030 -350 2010 -350 {lab=NBIAS}
+N 2070 -320 2070 -300 {lab=N1}
+N 2070 -380 2070 -400 {lab=PO}
+N 2070 -150 2090 -150 {lab=VSS}
+N 2030 -150 2010 -150 {lab=NBIAS}
+N 2070 -180 2070 -200 {lab=N1}
+N 2070 -120 2070 -100 {lab=NO}
+N 2470 -350 2470 -380 {lab=GATE}
+N 2430 -350 2410 -350 {lab=VC}
+N 2470 -320 2470 -300 {lab=GS}
+N 2470 -380 2470 -400 {lab=GATE}
+N 2470 0 2470 30 {lab=VSS}
+N 2430 0 2410 0 {lab=N1}
+N 2470 -30 2470 -50 {lab=GS}
+N 2470 30 2470 50 {lab=VSS}
+N 2470 50 2470 300 {lab=VSS}
+N 2720 0 2720 30 {lab=VSS}
+N 2680 0 2660 0 {lab=N1}
+N 2720 -30 2720 -50 {lab=OUT}
+N 2720 30 2720 50 {lab=VSS}
+N 2720 50 2720 300 {lab=VSS}
+N 2970 -550 2970 -580 {lab=VIN}
+N 2930 -550 2910 -550 {lab=VR}
+N 2910 -550 2910 -500 {lab=VR}
+N 2910 -500 2970 -500 {lab=VR}
+N 2970 -500 2970 -520 {lab=VR}
+N 2970 -500 2970 -480 {lab=VR}
+N 2970 -580 2970 -600 {lab=VIN}
+N 2970 -600 2970 -700 {lab=VIN}
+N 2970 -300 2970 -330 {lab=VR}
+N 2930 -300 2910 -300 {lab=VC}
+N 2910 -300 2910 -250 {lab=VC}
+N 2910 -250 2970 -250 {lab=VC}
+N 2970 -250 2970 -270 {lab=VC}
+N 2970 -250 2970 -230 {lab=VC}
+N 2970 -330 2970 -350 {lab=VR}
+N 2970 0 2970 30 {lab=VSS}
+N 2930 0 2910 0 {lab=NBIAS}
+N 2970 -30 2970 -50 {lab=VC}
+N 2970 30 2970 50 {lab=VSS}
+N 2970 50 2970 300 {lab=VSS}
+N 3470 -550 3470 -580 {lab=VIN}
+N 3430 -550 3410 -550 {lab=PBIAS}
+N 3470 -520 3470 -500 {lab=HF}
+N 3470 -580 3470 -600 {lab=VIN}
+N 3470 -600 3470 -700 {lab=VIN}
+N 3470 0 3470 30 {lab=VSS}
+N 3430 0 3410 0 {lab=N1}
+N 3470 -30 3470 -50 {lab=HF}
+N 3470 30 3470 50 {lab=VSS}
+N 3470 50 3470 300 {lab=VSS}
+N 3600 -30 3600 -50 {lab=HF}
+N 3600 30 3600 50 {lab=VSS}
+N 3600 50 3600 300 {lab=VSS}
+N 3770 -550 3770 -580 {lab=VIN}
+N 3730 -550 3710 -550 {lab=HF}
+N 3770 -520 3770 -500 {lab=N3}
+N 3770 -580 3770 -600 {lab=VIN}
+N 3770 -600 3770 -700 {lab=VIN}
+N 3970 -550 3970 -580 {lab=VIN}
+N 3930 -550 3910 -550 {lab=N3}
+N 3970 -520 3970 -500 {lab=HR}
+N 3970 -580 3970 -600 {lab=VIN}
+N 3970 -600 3970 -700 {lab=VIN}
+N 3970 0 3970 30 {lab=VSS}
+N 3930 0 3910 0 {lab=NBIAS}
+N 3970 -30 3970 -50 {lab=HR}
+N 3970 30 3970 50 {lab=VSS}
+N 3970 50 3970 300 {lab=VSS}
+N 4100 -30 4100 -50 {lab=HR}
+N 4100 30 4100 50 {lab=VSS}
+N 4100 50 4100 300 {lab=VSS}
+N 4320 0 4320 30 {lab=VSS}
+N 4280 0 4260 0 {lab=HR}
+N 4320 -30 4320 -50 {lab=N1}
+N 4320 30 4320 50 {lab=VSS}
+N 4320 50 4320 300 {lab=VSS}
+N 4620 -550 4620 -580 {lab=VIN}
+N 4580 -550 4560 -550 {lab=PBIAS}
+N 4620 -520 4620 -500 {lab=BN}
+N 4620 -580 4620 -600 {lab=VIN}
+N 4620 -600 4620 -700 {lab=VIN}
+N 4620 0 4620 30 {lab=VSS}
+N 4580 0 4560 0 {lab=BN}
+N 4560 0 4560 -50 {lab=BN}
+N 4560 -50 4620 -50 {lab=BN}
+N 4620 -50 4620 -30 {lab=BN}
+N 4620 -50 4620 -70 {lab=BN}
+N 4620 30 4620 50 {lab=VSS}
+N 4620 50 4620 300 {lab=VSS}
+N 4800 -30 4800 -50 {lab=BN}
+N 4800 30 4800 50 {lab=VSS}
+N 4800 50 4800 300 {lab=VSS}
+N 4800 -330 4800 -350 {lab=SN}
+N 4800 -270 4800 -250 {lab=BN}
+N 4780 -300 4760 -300 {lab=VSS}
+N 4760 -300 4760 300 {lab=VSS}
+N 5000 -330 5000 -350 {lab=SN}
+N 5000 -270 5000 -250 {lab=VOUT}
+N 5220 0 5220 30 {lab=VSS}
+N 5180 0 5160 0 {lab=SN}
+N 5220 -30 5220 -50 {lab=N3}
+N 5220 30 5220 50 {lab=VSS}
+N 5220 50 5220 300 {lab=VSS}
+N 5220 -550 5220 -580 {lab=VIN}
+N 5180 -550 5160 -550 {lab=PBIAS}
+N 5220 -520 5220 -500 {lab=N3}
+N 5220 -580 5220 -600 {lab=VIN}
+N 5220 -600 5220 -700 {lab=VIN}
+N 5420 -550 5420 -580 {lab=VIN}
+N 5380 -550 5360 -550 {lab=N3}
+N 5360 -550 5360 -500 {lab=N3}
+N 5360 -500 5420 -500 {lab=N3}
+N 5420 -500 5420 -520 {lab=N3}
+N 5420 -500 5420 -480 {lab=N3}
+N 5420 -580 5420 -600 {lab=VIN}
+N 5420 -600 5420 -700 {lab=VIN}
+N 5620 -550 5620 -580 {lab=VIN}
+N 5580 -550 5560 -550 {lab=N3}
+N 5620 -520 5620 -500 {lab=GATE}
+N 5620 -580 5620 -600 {lab=VIN}
+N 5620 -600 5620 -700 {lab=VIN}
+N 5820 -550 5820 -580 {lab=VIN}
+N 5780 -550 5760 -550 {lab=N3}
+N 5820 -520 5820 -500 {lab=OUT}
+N 5820 -580 5820 -600 {lab=VIN}
+N 5820 -600 5820 -700 {lab=VIN}
+N -100 -700 120 -700 {lab=VIN}
+N 120 -700 620 -700 {lab=VIN}
+N 620 -700 1020 -700 {lab=VIN}
+N 1020 -700 2970 -700 {lab=VIN}
+N 2970 -700 3470 -700 {lab=VIN}
+N 3470 -700 3770 -700 {lab=VIN}
+N 3770 -700 3970 -700 {lab=VIN}
+N 3970 -700 4620 -700 {lab=VIN}
+N 4620 -700 5220 -700 {lab=VIN}
+N 5220 -700 5420 -700 {lab=VIN}
+N 5420 -700 5620 -700 {lab=VIN}
+N 5620 -700 5820 -700 {lab=VIN}
+N -100 300 120 300 {lab=VSS}
+N 120 300 260 300 {lab=VSS}
+N 260 300 1020 300 {lab=VSS}
+N 1020 300 1160 300 {lab=VSS}
+N 1160 300 1200 300 {lab=VSS}
+N 1200 300 1570 300 {lab=VSS}
+N 1570 300 1770 300 {lab=VSS}
+N 1770 300 2470 300 {lab=VSS}
+N 2470 300 2720 300 {lab=VSS}
+N 2720 300 2970 300 {lab=VSS}
+N 2970 300 3470 300 {lab=VSS}
+N 3470 300 3600 300 {lab=VSS}
+N 3600 300 3970 300 {lab=VSS}
+N 3970 300 4100 300 {lab=VSS}
+N 4100 300 4320 300 {lab=VSS}
+N 4320 300 4620 300 {lab=VSS}
+N 4620 300 4760 300 {lab=VSS}
+N 4760 300 4800 300 {lab=VSS}
+N 4800 300 5220 300 {lab=VSS}
+C {iopin.sym} -300 -650 0 1 {name=p1 lab=VIN}
+C {iopin.sym} -300 -570 0 1 {name=p2 lab=VSS}
+C {iopin.sym} -300 -490 0 1 {name=p3 lab=VOUT}
+C {iopin.sym} -300 -410 0 1 {name=p4 lab=GATE}
+C {iopin.sym} -300 -330 0 1 {name=p5 lab=OUT}
+C {iopin.sym} -300 -250 0 1 {name=p6 lab=NBIAS}
+C {iopin.sym} -300 -170 0 1 {name=p7 lab=PBIAS}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -550 0 0 {name=Mpr[3:0] W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -480 0 0 {name=l1 lab=B}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=Mbs[3:0] W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 0 0 0 {name=l2 lab=NBIAS}
+C {lab_pin.sym} 120 -50 0 0 {name=l3 lab=B}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -500 0 0 {name=Cb W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 300 -550 0 0 {name=l4 lab=B}
+C {lab_pin.sym} 300 -450 0 0 {name=l5 lab=VIN}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 -300 0 0 {name=Rb L=25 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 300 -350 0 0 {name=l6 lab=SP}
+C {lab_pin.sym} 300 -250 0 0 {name=l7 lab=B}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -80 0 0 {name=C1 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 300 -130 0 0 {name=l8 lab=SP}
+C {lab_pin.sym} 300 -30 0 0 {name=l9 lab=VOUT}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -550 0 0 {name=Mo[15:0] W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 560 -550 0 0 {name=l10 lab=SP}
+C {lab_pin.sym} 620 -500 0 0 {name=l11 lab=PO}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -550 0 0 {name=Mbfs[3:0] W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 -550 0 0 {name=l12 lab=PBIAS}
+C {lab_pin.sym} 1020 -500 0 0 {name=l13 lab=BF}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=Mbf[3:0] W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -70 0 0 {name=l14 lab=BF}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cbf W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1200 -50 0 0 {name=l15 lab=BF}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -300 0 0 {name=Rf L=6 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1200 -350 0 0 {name=l16 lab=FD}
+C {lab_pin.sym} 1200 -250 0 0 {name=l17 lab=BF}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -300 0 0 {name=Cf W=23 L=23 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1400 -350 0 0 {name=l18 lab=FD}
+C {lab_pin.sym} 1400 -250 0 0 {name=l19 lab=VOUT}
+C {sky130_fd_pr/nfet_01v8.sym} 1550 0 0 0 {name=Mk[21:0] W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1510 0 0 0 {name=l20 lab=FD}
+C {lab_pin.sym} 1570 -50 0 0 {name=l21 lab=NO}
+C {sky130_fd_pr/nfet_01v8.sym} 1750 0 0 0 {name=Msub[7:0] W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1710 0 0 0 {name=l22 lab=NBIAS}
+C {lab_pin.sym} 1770 -50 0 0 {name=l23 lab=NO}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 -350 0 0 {name=Mcp W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2010 -350 0 0 {name=l24 lab=NBIAS}
+C {lab_pin.sym} 2070 -300 0 0 {name=l25 lab=N1}
+C {lab_pin.sym} 2070 -400 0 0 {name=l26 lab=PO}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2050 -150 0 0 {name=Mcn W=20 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2090 -150 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 2010 -150 0 0 {name=l28 lab=NBIAS}
+C {lab_pin.sym} 2070 -200 0 0 {name=l29 lab=N1}
+C {lab_pin.sym} 2070 -100 0 0 {name=l30 lab=NO}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2450 -350 0 0 {name=Mc[39:0] W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2410 -350 0 0 {name=l31 lab=VC}
+C {lab_pin.sym} 2470 -300 0 0 {name=l32 lab=GS}
+C {lab_pin.sym} 2470 -400 0 0 {name=l33 lab=GATE}
+C {sky130_fd_pr/nfet_01v8.sym} 2450 0 0 0 {name=Mn2[2:0] W=1 L=0.18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2410 0 0 0 {name=l34 lab=N1}
+C {lab_pin.sym} 2470 -50 0 0 {name=l35 lab=GS}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=Mn3 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2660 0 0 0 {name=l36 lab=N1}
+C {lab_pin.sym} 2720 -50 0 0 {name=l37 lab=OUT}
+C {sky130_fd_pr/pfet_01v8.sym} 2950 -550 0 0 {name=Mrf W=3 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2970 -480 0 0 {name=l38 lab=VR}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2950 -300 0 0 {name=Mcr[3:0] W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2970 -230 0 0 {name=l39 lab=VC}
+C {lab_pin.sym} 2970 -350 0 0 {name=l40 lab=VR}
+C {sky130_fd_pr/nfet_01v8.sym} 2950 0 0 0 {name=Mcs[2:0] W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2910 0 0 0 {name=l41 lab=NBIAS}
+C {lab_pin.sym} 2970 -50 0 0 {name=l42 lab=VC}
+C {sky130_fd_pr/pfet_01v8.sym} 3450 -550 0 0 {name=Mhu W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3410 -550 0 0 {name=l43 lab=PBIAS}
+C {lab_pin.sym} 3470 -500 0 0 {name=l44 lab=HF}
+C {sky130_fd_pr/nfet_01v8.sym} 3450 0 0 0 {name=Mhf W=1 L=0.18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3410 0 0 0 {name=l45 lab=N1}
+C {lab_pin.sym} 3470 -50 0 0 {name=l46 lab=HF}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 0 0 0 {name=Chf W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 3600 -50 0 0 {name=l47 lab=HF}
+C {sky130_fd_pr/pfet_01v8.sym} 3750 -550 0 0 {name=Mkr W=1 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3710 -550 0 0 {name=l48 lab=HF}
+C {lab_pin.sym} 3770 -500 0 0 {name=l49 lab=N3}
+C {sky130_fd_pr/pfet_01v8.sym} 3950 -550 0 0 {name=Mhr W=1 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3910 -550 0 0 {name=l50 lab=N3}
+C {lab_pin.sym} 3970 -500 0 0 {name=l51 lab=HR}
+C {sky130_fd_pr/nfet_01v8.sym} 3950 0 0 0 {name=Mhd W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3910 0 0 0 {name=l52 lab=NBIAS}
+C {lab_pin.sym} 3970 -50 0 0 {name=l53 lab=HR}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4100 0 0 0 {name=Chr W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4100 -50 0 0 {name=l54 lab=HR}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 0 0 0 {name=Mkf W=1 L=0.18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4260 0 0 0 {name=l55 lab=HR}
+C {lab_pin.sym} 4320 -50 0 0 {name=l56 lab=N1}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 -550 0 0 {name=Mbp W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4560 -550 0 0 {name=l57 lab=PBIAS}
+C {lab_pin.sym} 4620 -500 0 0 {name=l58 lab=BN}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 0 0 0 {name=Mnr W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 -70 0 0 {name=l59 lab=BN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 0 0 0 {name=Cbn W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4800 -50 0 0 {name=l60 lab=BN}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4800 -300 0 0 {name=Rn L=60 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 4800 -350 0 0 {name=l61 lab=SN}
+C {lab_pin.sym} 4800 -250 0 0 {name=l62 lab=BN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 -300 0 0 {name=C2 W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 5000 -350 0 0 {name=l63 lab=SN}
+C {lab_pin.sym} 5000 -250 0 0 {name=l64 lab=VOUT}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 0 0 0 {name=Mon[3:0] W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5160 0 0 0 {name=l65 lab=SN}
+C {lab_pin.sym} 5220 -50 0 0 {name=l66 lab=N3}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -550 0 0 {name=Mpsub[5:0] W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5160 -550 0 0 {name=l67 lab=PBIAS}
+C {lab_pin.sym} 5220 -500 0 0 {name=l68 lab=N3}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -550 0 0 {name=Mp3 W=1 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 -480 0 0 {name=l69 lab=N3}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 -550 0 0 {name=Mp5 W=1 L=0.18 nf=1 mult=24 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5560 -550 0 0 {name=l70 lab=N3}
+C {lab_pin.sym} 5620 -500 0 0 {name=l71 lab=GATE}
+C {sky130_fd_pr/pfet_01v8.sym} 5800 -550 0 0 {name=Mp4 W=1 L=0.18 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5760 -550 0 0 {name=l72 lab=N3}
+C {lab_pin.sym} 5820 -500 0 0 {name=l73 lab=OUT}
+C {lab_pin.sym} -100 -700 0 0 {name=l74 lab=VIN}
+C {lab_pin.sym} -100 300 0 0 {name=l75 lab=VSS}

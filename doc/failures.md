@@ -283,3 +283,113 @@ and the output device leaves saturation. Above 0.3 V on OUT the share is about
 half and a knee below which the falling half's share drops, and the FDA is
 also fitted on a replay of the transistors' own load step. The same corner
 then reads 185 mV against 181 mV.
+
+# The third fast path: FDA
+
+The falling half now starts an event from the slow droop sense and ends it
+from a fast slope sense. The slow sense is as before (C1 of 2 pF onto SP,
+28 kohm to a replica held to VIN), with sixteen Mo units at 8 uA and a
+replica biased at 2 uA. The fast sense couples VOUT through Cf (1 pF) onto FD,
+about 7 kohm from its own NMOS replica, so FD sits about 7 ns times the slope
+below its rest while VOUT falls. Mo drives a small node N1 through a PMOS
+cascode, against Msub (4 uA, NBIAS) and Mk (11 uA, gated by FD) through an
+NMOS cascode. N1 therefore rises only while VOUT falls faster than about
+1.4 V/us (`fda_step` threshold, 1.37 to 1.49 V/us over the corners), and it
+falls again once VOUT stops falling, whatever the depth of SP. N1 drives three
+sink units into the gate through a clamp (Mc, lvt in a well on GATE, against
+a replica finger at 1.5 uA through Mcr), and one weak sink into OUT. Each half
+holds the other off: a falling event discharges HF, which holds N3 high for
+about 170 ns after the last firing at tt, and a rising event charges HR, which
+holds N1 low. The rising half is unchanged.
+
+The attempts below were simulated whole on scratch copies of the schematic
+netlists with `load_step` at tt unless a corner is named. The figures of the
+circuit as it now stands come from `signoff sim` on the schematic (listed
+after the attempts).
+
+1. A current-mode chain with NMOS senses, the slow and fast senses in parallel
+   on N1, and N1 held up by a follower from two stacked replica units: the
+   follower held N1 at 0.53 V, the sinks conducted at rest and VOUT sat at
+   1.68 V. Without the follower, 291 mV: both senses had to fall about 45 mV
+   before N1 moved.
+2. Three current stages (N1, a PMOS mirror, a series PMOS gated by the fast
+   sense): 317 mV. Each stage started from zero current, and the drive came
+   14 ns after the threshold.
+3. Mo against a threshold on the fast node, with clamps on both GATE and OUT
+   (series PMOS against a replica finger and a follower replica): 229 mV. The
+   OUT clamp stopped the FDA during the sag that follows the first dip (VOUT
+   at 1.18 V for 150 ns). With OUT unclamped and 24 sink units, VOUT rose
+   362 mV after the dip.
+4. The cascoded comparator as kept, gate clamp only, hold-offs: 92 mV and no
+   burst at tt, but 2.5 us after the release the falling half fired and VOUT
+   went to 1.8 V in a relaxation cycle. The NMOS cascode (W = 4) limited the
+   kill to 10 uA, and the releases had shifted B and BF by 10 to 17 mV. A
+   cascode of W = 20 and a kill of 10 to 14 uA gave 111 to 149 mV with the
+   release as before.
+5. Corners: with PMOS clamp devices in the VIN well, ss_cold read 188 to
+   203 mV, because the clamp and its replica could not stack two body-biased
+   PMOS drops under 1.7 V. The lvt clamp devices in wells on their sources
+   gave 135 mV there, but 174 mV of burst at ff_hot: the gate capacitance of
+   the 40 clamp units dragged VR down 90 mV during the pull, and the replica
+   sat near 3 mA there. Capacitors on VR and VC held the clamp but slowed the
+   pull (150 to 230 mV over the corners). A series limiter on Mo (to make the
+   kill hard) took Mo's gain away in its own drop (162 to 390 mV). A clamp
+   ratio near one (precise stop) gave 180 to 230 mV.
+6. A VSS-referred NMOS droop sense against a PMOS threshold, to remove the
+   supply path: 250 to 360 mV. The sense units of W = 1 to 2 were in moderate
+   inversion (about 65 mV for each factor of e in current), and N1 could rise
+   only on the threshold current once its node had charged the bottom
+   devices' junctions.
+7. The release sink from VOUT (an NMOS 95 times a diode on the rising half)
+   and the rising half at 48 and 32 units: overshoot 169 mV at tt, but on a
+   line step at ss_cold and no load the two halves then drove each other and
+   VOUT went to 1.9 V (line_step 661 mV). Both were taken out again.
+8. The supply step at ss_cold and 20 mA read 253 mV with a limit cycle: the
+   falling half fired as VOUT came back down, and its pull on OUT moved VOUT
+   through C_c, which the slope sense read as a new droop. A threshold that
+   follows a replica of Mo fed from VSS moved the failure to the down step,
+   and an OUT sink gated by the gate sink or clamped against the gate cured
+   it but lost the sag (265 mV at ss_cold). Kept: the OUT sink at
+   W = 0.42 L = 1, and the droop sense's replica at 2 uA, which halves the
+   shift of B while VOUT creeps back; 124 mV there now. With a 10 uA kill
+   (rather than 11) the regulator then started from the held reference at
+   ss_cold into a relaxation cycle of the two halves (startup_held 60 us);
+   11 uA starts in 8.4 us.
+
+Figures of the kept circuit, `signoff sim signoff/euryldo.toml` with
+`--schematic` at each corner (the FDA's drawn layout predates it):
+
+| Row | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| undershoot (mV) | 120.3 | 146.7 | 132.1 | 129.6 | 150 |
+| burst (mV) | 6.9 | -46.2 | -10.7 | 120.7 | 40 |
+| t_1ma (ns) | 28.5 | 32.2 | 29.9 | 26.8 | |
+| settling (us) | 0.58 | 0.63 | 0.65 | 0.78 | 2 |
+| release overshoot (mV) | 195.4 | 169.1 | 220.5 | 220.1 | 150 |
+| release settle (us) | 3.21 | 3.29 | 3.70 | 3.13 | 2.5 |
+| line step at 0 / 20 mA (mV) | 180.6 / 92.8 | 181.2 / 124.5 | 188.0 / 99.3 | 177.8 / 69.2 | 150 |
+| phase margin, worst of 0, 1, 20 mA (deg) | 61.3 | 59.3 | 60.7 | 64.7 | 45 |
+| small step (%) | 1.05 | under 1.05 | under 1.05 | under 1.05 | 25 |
+| fda_rest (uA) | 0.0002 | 0.00001 | 0.0023 | 0.031 | 0.1 |
+| FDA gate current at 4 V/us (uA) | 351.9 | 255.5 | 333.1 | 421.1 | 200 |
+| N1 at rest, against one sink unit at 0.5 uA (V) | 0.043 / 0.625 | 0.033 / 0.723 | 0.051 / 0.613 | 0.054 / 0.540 | |
+| startup_held at 0 mA (us) | 6.7 | 8.4 | 3.3 | 2.3 | 50 |
+
+The regulator draws 43.8 uA at tt with no load (35.1 uA before). Over 30
+mismatch samples (`signoff sim ... mismatch --samples 30`, schematic) VOUT
+stays within 1.373 to 1.417 V at 1.7 V and 20 mA and 1.380 to 1.426 V at
+1.95 V and no load, at ss_cold and ff_hot. The burst was not run over the
+mismatch samples. On the 0.2 mA steps at 1 mA (tt, ss_cold, ff_hot, scratch
+copies of `small_step` with N1 and N3 saved) N1 stays under 0.1 V and N3
+within 0.1 V of its rest, so neither half fires.
+
+Still open. The burst at ff_hot: the clamp's replica finger is fed from NBIAS,
+which runs 20% high there, and the gate goes a little below VR, so the array
+lands near 3 mA against a load of 1.1 mA. The release rows are as before,
+because the release sink was taken out (attempt 7). The line step at no load
+is the gate not following VIN. At 20 mA the falling half still fires for
+about 1.5 us after the supply step at ss_cold, without a limit cycle. N1
+rests near VSS behind its cascodes rather than at a replica level a quarter
+volt under the sinks' onset; the cascodes keep N1 small enough that the
+remaining swing costs a few ns. The margin against the start-up cycle of
+attempt 8 is one step of the kill (10 to 11 uA).
