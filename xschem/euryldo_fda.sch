@@ -11,7 +11,8 @@ T {About 28 kohm with C1 (2 pF): 56 ns.\nSP follows a fall faster than that.} 34
 T {Sixteen units, 8 uA at rest.} 560 -440 0 0 0.2 0.2 {}
 T {slope sense, fast} 900 -800 0 0 0.4 0.4 {}
 T {Cf (1 pF) onto about 7 kohm: 7 ns.\nFD sits about 7 ns times the slope\nbelow BF while VOUT falls.} 1240 -420 0 0 0.2 0.2 {}
-T {Mk (11 uA) and Msub (4 uA)\nhold N1 low against the 8 uA of Mo\nunless VOUT falls faster than about\n1.4 V/us, so the event ends when\nVOUT stops falling.} 1500 120 0 0 0.2 0.2 {}
+T {Mbf is narrower than an Mk unit, so the\nkill keeps its margin in mismatch. With equal\nwidths, 5 of 30 samples fired on the slow\nreturn after an overshoot and held VOUT at VIN.} 1240 -340 0 0 0.2 0.2 {}
+T {Mk (about 18 uA) and Msub (4 uA)\nhold N1 low against the 8 uA of Mo\nunless VOUT falls faster than about\n1.4 V/us, so the event ends when\nVOUT stops falling.} 1500 120 0 0 0.2 0.2 {}
 T {comparator} 1950 -800 0 0 0.4 0.4 {}
 T {Cascodes keep the drains of\nMo, Mk and Msub off N1, so N1 reaches\nthe threshold of the sinks within a\nfew ns of the start of an event.} 1900 -650 0 0 0.2 0.2 {}
 T {sinks and gate clamp} 2350 -800 0 0 0.4 0.4 {}
@@ -267,7 +268,7 @@ C {lab_pin.sym} 620 -500 0 0 {name=l11 lab=PO}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -550 0 0 {name=Mbfs[3:0] W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 960 -550 0 0 {name=l12 lab=PBIAS}
 C {lab_pin.sym} 1020 -500 0 0 {name=l13 lab=BF}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=Mbf[3:0] W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=Mbf[3:0] W=0.6 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -70 0 0 {name=l14 lab=BF}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cbf W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 -50 0 0 {name=l15 lab=BF}
