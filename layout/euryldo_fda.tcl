@@ -345,14 +345,13 @@ bus metal2 [lindex $xs 1] [lindex $xs end-1] $po_e 0.3
 bus metal2 [lindex $xs 10] [lindex $xs 12] $b_e 0.3
 set mo_xs $xs
 
-# Mp5 x24, Mp3, Mp4 x8 and Mhr (W 1, L 0.18), one OUT drain in four;
-# Mhr takes the last finger
+# Mp5 x24, Mp3, Mp4 x8 (W 1, L 0.18), one OUT drain in four
 set half {S G S G S O S G S G S O S G S G S}
 set x_mp 9.0
-set xs [row sky130_fd_pr__pfet_01v8 1 0.18 {16 1 17} [list [expr {$x_mp - 4.68}] $x_mp [expr {$x_mp + 4.92}]] $y_f {{} {} {}}]
+set xs [row sky130_fd_pr__pfet_01v8 1 0.18 {16 1 16} [list [expr {$x_mp - 4.68}] $x_mp [expr {$x_mp + 4.68}]] $y_f {{} {} {}}]
 set gate_f [expr {$y_f - 0.25}]
 set out_f [expr {$y_f + 0.25}]
-columns $xs [concat $half S - $half -] $y_f $y_rail_g [dict create G $gate_f O $out_f]
+columns $xs [concat $half S - $half] $y_f $y_rail_g [dict create G $gate_f O $out_f]
 set mp_xs $xs
 
 # Mpsub x3 | Mbp | Mpsub x3 (W 2, L 4): PBIAS strap below
@@ -366,12 +365,12 @@ set pbias_g [contact $y_g 2 -1 p]
 strap [expr {[lindex $xs 0] - 0.1}] [expr {[lindex $xs end] + 0.1}] $pbias_g
 set g_xs $xs
 
-# Mbfs x2 | Mhu | Mbfs x2 (W 2, L 4): PBIAS strap below
-set x_h 13.0
-set xs [row sky130_fd_pr__pfet_01v8 2 4 {2 1 2} [list [expr {$x_h - 7.035}] $x_h [expr {$x_h + 7.035}]] $y_h {{topc 0} {topc 0} {topc 0}}]
+# Mbfs x4 and Mhu (W 2, L 4): PBIAS strap below
+set x_h 10.255
+set xs [row sky130_fd_pr__pfet_01v8 2 4 {4 1} [list $x_h [expr {$x_h + 2 * 4.29 + 0.6 + 2.145}]] $y_h {{topc 0} {topc 0}}]
 set bf_h [expr {$y_h - 0.5}]
 set hf_h [expr {$y_h + 0.5}]
-columns $xs {S BF S S HF S BF S} $y_h $y_rail_i [dict create BF $bf_h HF $hf_h]
+columns $xs {S BF S BF S S HF} $y_h $y_rail_i [dict create BF $bf_h HF $hf_h]
 set pbias_h [contact $y_h 2 -1 p]
 strap [expr {[lindex $xs 0] - 0.1}] [expr {[lindex $xs end] + 0.1}] $pbias_h
 set h_xs $xs
@@ -394,11 +393,7 @@ bus metal2 [lindex $xs 1] [lindex $xs end-1] $n3_c 0.3
 bus metal2 $x [lindex $xs end] $bn_c 0.3
 set on_xs $xs
 
-# Mkr (W 1, L 0.18) and Mrf (W 3, L 0.18), left of Mo in the VIN well
-set x_mkr 4.0
-set xs [row sky130_fd_pr__pfet_01v8 1 0.18 {1} [list $x_mkr] $y_e {{botc 0}}]
-columns $xs {S N3} $y_e $y_rail_e [dict create N3 $y_e]
-set mkr_xs $xs
+# Mrf (W 3, L 0.18), left of Mo in the VIN well
 set x_mrf 8.0
 set xs [row sky130_fd_pr__pfet_01v8 3 0.18 {1} [list $x_mrf] $y_e {{topc 0}}]
 columns $xs {S VR} $y_e $y_rail_e [dict create VR $y_e]
@@ -473,7 +468,7 @@ set x_bf 5.0
 draw metal1 [expr {$x_bf - 0.15}] [expr {$y_a - 0.125}] [expr {$x_bf + 0.15}] [expr {$bf_a + 0.16}]
 via1 $x_bf $bf_a
 bus metal2 $x_bf [lindex $a_xs 13] $bf_a 0.26
-bus metal2 $x_bf [lindex $h_xs 6] $bf_h 0.3
+bus metal2 $x_bf [lindex $h_xs 3] $bf_h 0.3
 track $x_bf $bf_a $bf_h
 via2 $x_bf $bf_a
 via2 $x_bf $bf_h
@@ -539,10 +534,6 @@ bus metal2 [lindex $on_xs 1] [expr {$x_n3 + 0.2}] $n3_c 0.3
 track $x_n3 $n3_c $n3_g
 via2 $x_n3 $n3_c
 via2 $x_n3 $n3_g
-set x [lindex $mkr_xs 1]
-via2 $x $y_e
-track $x $n3_c $y_e
-via2 $x $n3_c
 
 # GATE: both clamp rails up to the Mp5 drains
 set x_gate1 11.0
@@ -569,41 +560,53 @@ track $x_out_c [expr {$y_mn3 - 0.2}] $y_out
 via2 [lindex $mn3_xs 0] $y_mn3
 hbar metal3 $y_mn3 0.2 $x_out_c [lindex $mn3_xs 0]
 
+# Hold-off switches beside the Mp row: Mkr (gate HF) under the HF track,
+# Mhr (gate N3) under the HR track
+set x_mkr 29.3
+set x_mhr 37.5
+set xs [row sky130_fd_pr__pfet_01v8 1 0.18 {1 1} [list $x_mkr $x_mhr] $y_f {{topc 0} {topc 0}}]
+columns $xs {S - S -} $y_f $y_rail_g {}
+set hold_xs $xs
+set pad [contact $y_f 1 -1 p]
+
 # HR: Mhd, Mkf's gate, Mhr
-set y_hr_f [expr {$y_rail_f - 0.6}]
-set x [lindex $mp_xs end]
-draw metal1 [expr {$x - 0.115}] [expr {$y_hr_f - 0.16}] [expr {$x + 0.115}] $y_f
-via1 $x $y_hr_f
-hbar metal2 $y_hr_f 0.13 $x $x_hr
 vbar metal2 $hr_b 0.13 $top_b $y_hr
 hbar metal2 $y_hr 0.13 $x_hr $hr_b
 via2 $x_hr $y_hr
-via2 $x_hr $y_hr_f
-track $x_hr $y_hr [expr {$y_hr_f + 0.9}]
+track $x_hr $y_hr $y_f
+via2 $x_hr $y_f
+via1 [lindex $hold_xs 3] $y_f
+hbar metal2 $y_f 0.13 [lindex $hold_xs 3] $x_hr
+
+# N3 on to Mkr's drain and Mhr's gate
+set x_n3g [expr {$x_mhr - 0.8}]
+bus metal2 [lindex $g_xs 8] [expr {$x_n3g + 0.15}] $n3_g 0.3
+via1 [lindex $hold_xs 1] $y_f
+vbar metal2 [lindex $hold_xs 1] 0.13 $y_f $n3_g
+strap $x_n3g $x_mhr $pad
+stack $x_n3g [middle $pad] 2
+vbar metal2 $x_n3g 0.13 [middle $pad] $n3_g
 
 # HF: the Mhf drain, Mhu's drain, Mkr's gate
 set x_hf 30.0
-set y_hf [expr {$y_e + 1.75}]
 hbar metal2 $hf_c 0.13 $x_hf [lindex $sink_xs 0]
 via2 $x_hf $hf_c
 track $x_hf 5.2 $hf_h
 via2 $x_hf $hf_h
-bus metal2 [lindex $h_xs 4] $x_hf $hf_h 0.3
-set pad [contact $y_e 1 1 p]
-draw locali [expr {$x_mkr - 0.165}] [lindex $pad 0] [expr {$x_mkr + 0.165}] [expr {$y_hf + 0.1}]
-stack $x_mkr $y_hf 2
-hbar metal2 $y_hf 0.13 $x_mkr $x_hf
-via2 $x_hf $y_hf
+bus metal2 [lindex $h_xs 6] $x_hf $hf_h 0.3
+strap $x_mkr [expr {$x_hf + 0.085}] $pad
+stack $x_hf [middle $pad] 3
 
 # PBIAS: both straps, joined at their right ends
 set x_pb1 [expr {[lindex $g_xs end] + 0.485}]
 set x_pb2 [expr {[lindex $h_xs end] + 0.475}]
 strap [lindex $g_xs end] [expr {$x_pb1 + 0.085}] $pbias_g
 strap [lindex $h_xs end] [expr {$x_pb2 + 0.085}] $pbias_h
-stack $x_pb1 [middle $pbias_g] 2
+stack $x_pb1 [middle $pbias_g] 3
 stack $x_pb2 [middle $pbias_h] 2
 hbar metal2 [middle $pbias_h] 0.13 $x_pb2 $x_pb1
-vbar metal2 $x_pb1 0.13 [middle $pbias_g] [middle $pbias_h]
+via2 $x_pb1 [middle $pbias_h]
+track $x_pb1 [middle $pbias_g] [middle $pbias_h]
 
 # Capacitors. Right of the block: Cb (two units, bottom plates on VIN)
 # with Chf and Chr under them. Below it, C1, Cf and C2 on one VOUT plate,
@@ -613,8 +616,8 @@ set y_row1 -32.1
 set y_row2 -63.7
 mim 25.0 27.0 $x_cap 6.6 0
 mim 25.0 27.0 [expr {$x_cap + 28.06}] 6.6 1
-mim 5 5 80.0 0.0 0
-mim 5 5 88.06 0.0 0
+mim 5 5 46.0 0.0 0
+mim 5 5 54.06 0.0 0
 mim 8.53 30 0.0 $y_row1 1
 mim 17.07 30 11.59 $y_row1 1
 mim 17.07 30 31.72 $y_row1 0
@@ -649,7 +652,7 @@ stack $x_spv [middle $sp_e] 4
 vbar metal4 $x_spv 0.2 [expr {$y_row1 + 29.0}] [middle $sp_e]
 
 # FD to Cf
-path metal4 0.2 $x_fd [middle $fd] 53.0 [middle $fd] 53.0 [expr {$y_row1 + 29.0}]
+path metal4 0.2 $x_fd [middle $fd] 41.0 [middle $fd] 41.0 -1.1 53.0 -1.1 53.0 [expr {$y_row1 + 29.0}]
 
 # SN down past Rf to C2
 set y_sn 1.0
@@ -676,16 +679,16 @@ path metal4 0.2 $x $bn_c $x_bnl $bn_c $x_bnl $y_bnb 50.0 $y_bnb 50.0 [expr {$y_r
 # from rail C's right end
 set x_vss -1.0
 rail psd -1.3 1.0 $y_rail_c
-draw metal1 [expr {[lindex $mn3_xs end] + 0.4}] [expr {$y_rail_c - 0.3}] 79.8 [expr {$y_rail_c + 0.3}]
+draw metal1 [expr {[lindex $mn3_xs end] + 0.4}] [expr {$y_rail_c - 0.3}] 45.8 [expr {$y_rail_c + 0.3}]
 via1 $x_vss $y_rail_c
 via2 $x_vss $y_rail_c
 track $x_vss [expr {$y_row2 + 15.0}] $y_rail_c
 bridge [expr {$x_vss - 0.2}] 0.0 [expr {$y_row2 + 14.6}] [expr {$y_row2 + 15.4}]
-vbar metal1 79.5 0.15 2.2 $y_rail_c
-via1 79.5 2.2
-via2 79.5 2.2
-bridge 79.3 80.0 1.9 2.5
-bridge 86.86 88.06 1.0 4.0
+vbar metal1 45.5 0.15 2.2 $y_rail_c
+via1 45.5 2.2
+via2 45.5 2.2
+bridge 45.3 46.0 1.9 2.5
+bridge 52.86 54.06 1.0 4.0
 
 # VIN: rail I along the top to Cb
 via1 39.2 $y_rail_i
@@ -706,10 +709,10 @@ path metal4 0.2 94.5 -2.3 94.5 -1.0 98.0 -1.0 98.0 8.0
 set y_hfc 5.2
 set y_hrc 6.0
 via3 $x_hf $y_hfc
-path metal4 0.2 $x_hf $y_hfc 83.0 $y_hfc 83.0 4.5
+path metal4 0.2 $x_hf $y_hfc 48.5 $y_hfc 48.5 4.5
 via2 $hr_b $y_hrc
 via3 $hr_b $y_hrc
-path metal4 0.2 $hr_b $y_hrc 91.5 $y_hrc 91.5 4.5
+path metal4 0.2 $hr_b $y_hrc 57.0 $y_hrc 57.0 4.5
 
 # Ports
 set x_nb [expr {[lindex [list $vc_b] 0] - 0.8}]
@@ -720,7 +723,7 @@ pin VOUT metal3 0.0 -20.0 0.5 -19.0
 pin GATE metal1 1.0 [expr {$y_rail_d - 0.3}] 2.0 [expr {$y_rail_d + 0.3}]
 pin OUT metal2 [lindex $mp_xs 5] [expr {$out_f - 0.175}] [expr {[lindex $mp_xs 5] + 0.5}] [expr {$out_f + 0.175}]
 pin NBIAS metal2 [expr {$x_nb - 0.16}] [expr {[middle $nbias_b] - 0.13}] [expr {$x_nb + 0.16}] [expr {[middle $nbias_b] + 0.13}]
-pin PBIAS metal2 [expr {$x_pb1 - 0.13}] 28.0 [expr {$x_pb1 + 0.13}] 29.0
+pin PBIAS metal3 [expr {$x_pb1 - 0.2}] 28.0 [expr {$x_pb1 + 0.2}] 29.0
 
 gds write build/layout/euryldo_fda.gds
 quit -noprompt
