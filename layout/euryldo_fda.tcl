@@ -155,11 +155,14 @@ set y_b 5.0
 set y_rail_c 6.8
 set y_c 10.2
 
-# Mk x11 | Mbf x4 | Mk x11 (W 1, L 0.5): FD strap below, BF pads on top
+# Mk x11 | Mbf x4 | Mk x11 (L 0.5), Mk at W 1 and Mbf at W 0.6 on one
+# centre line: FD strap below, BF pads on top
 set x_mbf 28.0
 set x_mk1 [expr {$x_mbf - 2 * 0.79 - 0.6 - 11 * 0.79 / 2.0}]
 set x_mk2 [expr {$x_mbf + 2 * 0.79 + 0.6 + 11 * 0.79 / 2.0}]
-set xs [row sky130_fd_pr__nfet_01v8 1 0.5 {11 4 11} [list $x_mk1 $x_mbf $x_mk2] $y_a {{topc 0} {botc 0} {topc 0}}]
+set mk_xs [row sky130_fd_pr__nfet_01v8 1 0.5 {11 11} [list $x_mk1 $x_mk2] $y_a {{topc 0} {topc 0}}]
+set mbf_xs [row sky130_fd_pr__nfet_01v8 0.6 0.5 {4} [list $x_mbf] $y_a {{botc 0}}]
+set xs [concat [lrange $mk_xs 0 11] $mbf_xs [lrange $mk_xs 12 end]]
 set no_a [expr {$y_a - 0.32}]
 set bf_a [expr {$y_a + 0.32}]
 columns $xs {NO S NO S NO S NO S NO S NO S  S BF S BF S  S NO S NO S NO S NO S NO S NO} \
@@ -172,7 +175,7 @@ bus metal2 $mk_first $mk_last $no_a 0.26
 rail psd [expr {$mk_first - 0.6}] [expr {$mk_last + 0.6}] $y_rail_a
 
 # Mbf gates to its drains
-set bf_pad [contact $y_a 1 1 n]
+set bf_pad [contact $y_a 0.6 1 n]
 set x1 [lindex $xs 12]
 set x2 [lindex $xs 16]
 strap $x1 $x2 $bf_pad
