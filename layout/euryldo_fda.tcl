@@ -153,7 +153,6 @@ set y_a 2.0
 set y_rail_b 3.5
 set y_b 5.0
 set y_rail_c 6.8
-set y_c 10.2
 
 # Mk x11 | Mbf x4 | Mk x11 (L 0.5), Mk at W 1 and Mbf at W 0.6 on one
 # centre line: FD strap below, BF pads on top
@@ -563,8 +562,8 @@ track $x_out_c [expr {$y_mn3 - 0.2}] $y_out
 via2 [lindex $mn3_xs 0] $y_mn3
 hbar metal3 $y_mn3 0.2 $x_out_c [lindex $mn3_xs 0]
 
-# Hold-off switches beside the Mp row: Mkr (gate HF) under the HF track,
-# Mhr (gate N3) under the HR track
+# Hold-off switches right of the Mp row: Mkr (gate HF) by the HF track,
+# Mhr (drain HR) by the HR track
 set x_mkr 29.3
 set x_mhr 37.5
 set xs [row sky130_fd_pr__pfet_01v8 1 0.18 {1 1} [list $x_mkr $x_mhr] $y_f {{topc 0} {topc 0}}]
