@@ -3,8 +3,8 @@
 // C_c, the pass gate and VOUT. Each node takes an exponential update towards
 // its own conductance, so the stiff follower and gate poles stay stable at
 // that step. The parameters come from block simulations at one corner
-// (model/fit.py writes them as plusargs). The defaults are its fit at tt with
-// the amplifier, buffer and FDA extracted.
+// (model/fit.py writes them as plusargs). The defaults are its fit at tt, with
+// the amplifier and buffer extracted and the FDA from its schematic.
 
 `timescale 1ns / 1ps
 
@@ -43,21 +43,37 @@ module euryldo #(
   real c_gate = 5.122e-12;      // gate to VIN and ground (F)
   real c_m = 3.462e-12;         // gate to VOUT (F)
 
-  // FDA: each half's sense device is in weak inversion, so its current grows
-  // exponentially with the lagged slope; the gate gets what exceeds the sink
-  real fall_threshold = 1.371e+06;// lagged droop slope where the falling half starts (V/s)
-  real fall_knee = 7.209e+05;   // slope for a factor e of sense current (V/s)
-  real fall_scale = 5.717e-05;  // gate current at one knee above the threshold, less the sink (A)
-  real fall_tau = 5.33e-08;     // lag of the sensed droop slope (s)
-  real fall_max = 0.0006207;    // largest falling-half current into the gate (A)
-  real rise_threshold = 2.599e-08;
-  real rise_knee = 8.624e+05;
-  real rise_scale = 2.245e-05;
-  real rise_tau = 7.501e-08;
-  real rise_max = 0.002236;
-  real fall_share = 0.8993;     // falling-half current into the amplifier output per gate current
-  real rise_share = 0.2636;     // the same for the rising half
-  real out_knee = 0.1;          // amplifier output below which the falling half's share drops (V)
+  // FDA falling half. The slow sense is the SP drop under C1, which Rb
+  // relaxes towards B while B itself sags and recovers through its replica.
+  // Mo on that drop pulls N1 up against Mk, which the fast sense (FD) turns
+  // off, and Msub. N1 integrates the difference, and the sinks pass what the
+  // clamp (Mc) allows at the gate's level, scaled by N1.
+  real fall_threshold = 0.03382;  // SP drop where Mo matches the pull-down at rest (V)
+  real fall_knee = 0.05084;       // SP drop for a factor e of Mo current (V)
+  real kill_knee = 0.008567;      // FD drop for a factor e less Mk current (V)
+  real fall_fill = 2.793e-08;     // N1 fill time at a pull-up excess of one rest pull-down (s)
+  real sp_tau = 57e-9;            // Rb C1, set from the schematic (s)
+  real sag_tau = 113e-9;          // Rb Cb, set from the schematic (s)
+  real sag_recover = 69e-9;       // Cb against the replica's 1/gm at 2 uA, set from the schematic (s)
+  real kill_tau = 7e-9;           // Rf Cf, set from the schematic (s)
+  real sub_share = 0.1818;        // Msub's part of the pull-down at rest, set from the schematic (4 of 22 uA)
+  real clamp_vsg = 0.8846;        // Vsg at the threshold of the clamp's EKV law (V)
+  real clamp_ispec = 1.705e-05;   // its specific current (A)
+  real clamp_n = 1.478;           // its slope factor
+  real clamp_follow = 0.5548;     // share of a fast gate swing that Mc's gate (VC) follows
+  real clamp_tau = 5.313e-09;     // time VC takes to settle back (s)
+  real fall_out = 5.036e-05;      // OUT sink with N1 high (A)
+  real out_knee = 0.6197;         // OUT level below which that sink falls linearly (V)
+
+  // FDA rising half, and the hold-offs between the halves
+  real rise_threshold = 4.332e-08;
+  real rise_knee = 6.912e+05;
+  real rise_scale = 1.246e-05;
+  real rise_tau = 8.076e-08;
+  real rise_max = 0.002218;
+  real rise_share = 0.1668;       // rising-half current into the amplifier output per gate current
+  real rise_hold = 1.443e-07;     // rising half held off after the falling half fired (s)
+  real fall_hold = 5.17e-08;      // falling half held off after the rising half fired (s)
 
   // Divider, bleed and supply detection
   real fb_ratio = 0.428571;     // FB / VOUT
@@ -65,12 +81,16 @@ module euryldo #(
   real vin_on = 1.16;           // supply where the bias is half started (V)
   real c_load = 100e-12;        // load capacitance beside VOUT (F)
 
+  localparam real FIRED = 0.1;   // share of its full drive at which a half counts as fired
+
   real ut;                   // thermal voltage (V)
   real temp_c = 27.0;
 
   // Node voltages, sensed slopes and last derivatives
   real v_amp = 0.0, v_gate = 0.0, v_out = 0.0;
-  real fall_sense = 0.0, rise_sense = 0.0;
+  real sp_drop = 0.0, b_drop = 0.0, fd_drop = 0.0, n1 = 0.0, vc_shift = 0.0, rise_sense = 0.0;
+  real gate_before = 0.0;
+  real fall_wait = 0.0, rise_wait = 0.0;
   real slope = 0.0;
 
   // Inverse capacitance matrix of the three nodes
@@ -95,11 +115,14 @@ module euryldo #(
     return $ln(1.0 + $exp(x));
   endfunction
 
+  function automatic real ekv(input real v, input real ispec, input real vth, input real n);
+    real f;
+    f = softplus((v - vth) / (2.0 * n * ut));
+    return ispec * f * f;
+  endfunction
+
   function automatic real array_current(input real vsg, input real vsd);
-    real f, id;
-    f = softplus((vsg - array_vth) / (2.0 * array_n * ut));
-    id = array_ispec * f * f;
-    return id * clamp(1.0 + array_lambda * (vsd - vsd_fit), 0.0, 2.0)
+    return ekv(vsg, array_ispec, array_vth, array_n) * clamp(1.0 + array_lambda * (vsd - vsd_fit), 0.0, 2.0)
          * clamp(vsd / 0.05, 0.0, 1.0);
   endfunction
 
@@ -108,6 +131,15 @@ module euryldo #(
     real raw;
     raw = scale * ($exp(clamp((sense - threshold) / knee, -40.0, 40.0)) - 1.0);
     return (raw > 0.0) ? largest * $tanh(raw / largest) : 0.0;
+  endfunction
+
+  // Pull-up of Mo less the pull-down of Mk and Msub, in units of the pull-down at rest.
+  // Mo's share is capped where it leaves weak inversion.
+  function automatic real n1_excess(input real sp, input real fd);
+    real pull_up, pull_down;
+    pull_up = $exp(clamp((sp - fall_threshold) / fall_knee, -40.0, $ln(50.0)));
+    pull_down = sub_share + (1.0 - sub_share) * $exp(clamp(-fd / kill_knee, -40.0, 40.0));
+    return pull_up - pull_down;
   endfunction
 
   function automatic real amp_gm(input real tail);
@@ -137,15 +169,26 @@ module euryldo #(
     void'($value$plusargs("c_m=%f", c_m));
     void'($value$plusargs("fall_threshold=%f", fall_threshold));
     void'($value$plusargs("fall_knee=%f", fall_knee));
-    void'($value$plusargs("fall_scale=%f", fall_scale));
-    void'($value$plusargs("fall_max=%f", fall_max));
-    void'($value$plusargs("fall_tau=%f", fall_tau));
+    void'($value$plusargs("fall_fill=%f", fall_fill));
+    void'($value$plusargs("sp_tau=%f", sp_tau));
+    void'($value$plusargs("sag_tau=%f", sag_tau));
+    void'($value$plusargs("sag_recover=%f", sag_recover));
+    void'($value$plusargs("kill_knee=%f", kill_knee));
+    void'($value$plusargs("kill_tau=%f", kill_tau));
+    void'($value$plusargs("sub_share=%f", sub_share));
+    void'($value$plusargs("clamp_vsg=%f", clamp_vsg));
+    void'($value$plusargs("clamp_ispec=%f", clamp_ispec));
+    void'($value$plusargs("clamp_n=%f", clamp_n));
+    void'($value$plusargs("clamp_follow=%f", clamp_follow));
+    void'($value$plusargs("clamp_tau=%f", clamp_tau));
+    void'($value$plusargs("fall_out=%f", fall_out));
+    void'($value$plusargs("rise_hold=%f", rise_hold));
+    void'($value$plusargs("fall_hold=%f", fall_hold));
     void'($value$plusargs("rise_threshold=%f", rise_threshold));
     void'($value$plusargs("rise_knee=%f", rise_knee));
     void'($value$plusargs("rise_scale=%f", rise_scale));
     void'($value$plusargs("rise_max=%f", rise_max));
     void'($value$plusargs("rise_tau=%f", rise_tau));
-    void'($value$plusargs("fall_share=%f", fall_share));
     void'($value$plusargs("rise_share=%f", rise_share));
     void'($value$plusargs("out_knee=%f", out_knee));
     void'($value$plusargs("fb_ratio=%f", fb_ratio));
@@ -177,7 +220,7 @@ module euryldo #(
   end
 
   always #(STEP_NS) begin : integrate
-    real dt, enable, tail, gm, i_max, i_amp, i_buf, i_fall, i_rise;
+    real dt, enable, tail, gm, i_max, i_amp, i_buf, fall_on, i_rise, i_sink;
     real i_array, vsg, vsd, g_amp, g_gate, g_out, i_follow;
     real i_a, i_g, i_o, d_a, d_g, d_o, v_before;
 
@@ -202,15 +245,31 @@ module euryldo #(
     i_buf = enable * i_follow;
     g_gate = (i_follow > -i_pulldown && i_follow < i_pullup) ? enable / r_gate : 0.0;
 
-    // FDA halves on the lagged slope
-    fall_sense += (-slope - fall_sense) * (1.0 - $exp(-dt / fall_tau));
+    // FDA senses, as drops below their rest levels
+    sp_drop += (-slope - (sp_drop - b_drop) / sp_tau) * dt;
+    b_drop += ((sp_drop - b_drop) / sag_tau - b_drop / sag_recover) * dt;
+    fd_drop += (-slope * kill_tau - fd_drop) * (1.0 - $exp(-dt / kill_tau));
     rise_sense += (slope - rise_sense) * (1.0 - $exp(-dt / rise_tau));
-    i_fall = enable * fda_current(fall_sense, fall_threshold, fall_knee, fall_scale, fall_max);
-    i_rise = enable * fda_current(rise_sense, rise_threshold, rise_knee, rise_scale, rise_max);
+
+    // falling half: N1 charged by Mo against Mk and Msub, held low by the hold-off
+    n1 = (fall_wait > 0.0) ? 0.0 : clamp(n1 + n1_excess(sp_drop, fd_drop) * dt / fall_fill, 0.0, 1.0);
+    fall_on = enable * n1;
+    vc_shift = (vc_shift + clamp_follow * (v_gate - gate_before)) * $exp(-dt / clamp_tau);
+    gate_before = v_gate;
+    i_sink = fall_on * ekv(v_gate - vc_shift - (vin - clamp_vsg), clamp_ispec, 0.0, clamp_n);
+
+    // rising half
+    i_rise = 0.0;
+    if (rise_wait <= 0.0)
+      i_rise = enable * fda_current(rise_sense, rise_threshold, rise_knee, rise_scale, rise_max);
+
+    // hold-offs, restarted while the other half is on
+    fall_wait = (i_rise > FIRED * rise_max) ? fall_hold : ((fall_wait > dt) ? fall_wait - dt : 0.0);
+    rise_wait = (fall_on > FIRED) ? rise_hold : ((rise_wait > dt) ? rise_wait - dt : 0.0);
 
     // currents into the three nodes
-    i_a = i_amp + rise_share * i_rise - fall_share * clamp(v_amp / out_knee, 0.0, 1.0) * i_fall;
-    i_g = i_buf + i_rise - i_fall;
+    i_a = i_amp + rise_share * i_rise - fall_out * fall_on * clamp(v_amp / out_knee, 0.0, 1.0);
+    i_g = i_buf + i_rise - i_sink;
     i_o = i_array - iload - enable * i_bleed * clamp(v_out / 0.2, 0.0, 1.0);
     g_out = array_lambda * i_array;
 

@@ -62,12 +62,23 @@ def agreement_pct(model, transistors):
 
 def lagged(x, dt, tau):
     """First-order lag of samples x on a uniform step dt, as the model updates it."""
+    x = np.asarray(x, dtype=float)
     decay = 1.0 - math.exp(-dt / tau)
+    keep = 1.0 - decay
     out = np.empty_like(x)
+
+    # y[n] = keep y[n-1] + decay x[n] in closed form over blocks short enough
+    # that keep ** -span stays far from overflow
+    span = int(min(4096, max(1, 200.0 / decay)))
+    steps = np.arange(span, dtype=float)
+    grow = keep ** -steps
     state = 0.0
-    for i, value in enumerate(x):
-        state += (value - state) * decay
-        out[i] = state
+    for start in range(0, len(x), span):
+        chunk = x[start:start + span]
+        n = len(chunk)
+        shrink = keep ** steps[:n]
+        out[start:start + n] = keep * shrink * state + shrink * np.cumsum(decay * chunk * grow[:n])
+        state = out[start + n - 1]
     return out
 
 
@@ -206,6 +217,152 @@ def fit_fda(cases):
     start = list(np.log([3e6, 1e6, peak / 20, 10e-9])) + [-1.0]
     best, _ = nelder_mead(cost, start, [0.7, 0.7, 0.7, 0.7, 1.0], 1500)
     return unpack(best)
+
+
+def bounded(x, low, high):
+    return low + (high - low) * 0.5 * (1.0 + math.tanh(0.5 * x))
+
+
+def fit_clamp(gate, sink, ut):
+    """EKV law of the sinks' current against the gate level with N1 high, from
+    a slow sweep of the gate. Its threshold is the gate level where the clamp
+    (Mc) closes. Returns (ispec, floor, n)."""
+    gate, sink = (np.asarray(x, dtype=float) for x in (gate, sink))
+    if gate.shape != sink.shape or gate.ndim != 1 or not np.all(np.isfinite(gate + sink)):
+        raise FitError("clamp: gate level and sink must be equal finite 1-D arrays")
+    if np.ptp(gate) < 0.2:
+        raise FitError("clamp: the sweep covers less than 200 mV of gate")
+    return fit_array(gate, sink, ut)
+
+
+def clamp_current(gate, dt, law, follow, tau, ut):
+    """Sink through the clamp along a sampled gate level (V), as in the model:
+    Mc's gate (VC) follows `follow` of each gate step and settles back with
+    `tau`, so a fast swing meets the clamp late. law is (ispec, floor, n)."""
+    gate = np.asarray(gate, dtype=float)
+    keep = math.exp(-dt / tau)
+    shift = np.empty_like(gate)
+    state = 0.0
+    for i, step in enumerate(np.diff(gate, prepend=gate[0]).tolist()):
+        state = (state + follow * step) * keep
+        shift[i] = state
+    return ekv_current(gate - shift, *law, ut)
+
+
+def fit_clamp_follow(gate, sink, dt, law, ut):
+    """Share of a fast gate swing that VC follows and the time it settles back
+    with (s), from the sink along a fast fall of the gate with N1 high."""
+    gate, sink = (np.asarray(x, dtype=float) for x in (gate, sink))
+    if gate.shape != sink.shape or np.ptp(gate) < 0.1 or np.max(sink) <= 0:
+        raise FitError("clamp follow: no fast gate swing with the sinks on")
+    peak = float(np.max(sink))
+
+    def unpack(p):
+        return bounded(p[0], 0.0, 0.95), math.exp(bounded(p[1], math.log(0.2e-9), math.log(50e-9)))
+
+    def cost(p):
+        return float(np.mean((clamp_current(gate, dt, law, *unpack(p), ut) - sink) ** 2)) / peak ** 2
+
+    best, _ = nelder_mead(cost, [0.0, 0.0], [1.0, 1.0], 300)
+    return unpack(best)
+
+
+def sp_drop(fall, dt, sp_tau, sag_tau, sag_recover):
+    """Drop of SP below its rest level for a sampled fall rate of VOUT (V/s),
+    as the model integrates it: C1 couples the fall onto SP, Rb relaxes SP
+    towards B, and B sags through Rb and recovers through its replica."""
+    sp = b = 0.0
+    out = np.empty(len(fall))
+    for i, rate in enumerate(np.asarray(fall, dtype=float).tolist()):
+        sp += (rate - (sp - b) / sp_tau) * dt
+        b += ((sp - b) / sag_tau - b / sag_recover) * dt
+        out[i] = sp
+    return out
+
+
+def fd_drop(fall, dt, tau):
+    """Drop of FD below BF: Cf onto Rf gives tau times the lagged fall rate (V)."""
+    return tau * lagged(fall, dt, tau)
+
+
+def n1_level(sp, fd, dt, law, sub_share):
+    """N1 from 0 (low) to 1 (high) as in the model. It charges at the pull-up of
+    Mo less the pull-down of Mk and Msub, both in units of the pull-down at
+    rest. law is (threshold, knee, kill_knee, fill): V, V, V and s."""
+    threshold, knee, kill_knee, fill = law
+    pull_up = np.exp(np.clip((np.asarray(sp) - threshold) / knee, -40.0, math.log(50.0)))
+    pull_down = sub_share + (1.0 - sub_share) * np.exp(np.clip(-np.asarray(fd) / kill_knee, -40.0, 40.0))
+    level = 0.0
+    out = np.empty(len(pull_up))
+    for i, step in enumerate(((pull_up - pull_down) * (dt / fill)).tolist()):
+        level = min(max(level + step, 0.0), 1.0)
+        out[i] = level
+    return out
+
+
+# Search ranges of the falling half's law: threshold and knee of the SP drop,
+# FD drop for a factor e of Mk current, and N1's fill time
+FALL_RANGES = ((0.005, 0.5), (0.002, 0.2), (0.001, 1.0), (0.3e-9, 100e-9))
+
+
+def fit_fall(cases, dt, sub_share):
+    """Fit n1_level to (SP drop, FD drop, on, mask) cases, where `on` is 1
+    while the transistors' N1 is high. Returns (threshold, knee, kill_knee, fill)."""
+    if not any(np.any(on[mask] > 0.5) for _, _, on, mask in cases):
+        raise FitError("falling half fit: the falling half never fired")
+
+    def unpack(p):
+        return tuple(math.exp(bounded(x, math.log(low), math.log(high)))
+                     for x, (low, high) in zip(p, FALL_RANGES))
+
+    def inside(x, low, high):
+        return math.log(math.log(x / low) / math.log(high / x))
+
+    # N1 is compared with the on-times where it crosses half, on a ramp from
+    # 0.4 to 0.6 that keeps the cost smooth; its full swing would favour a fast fill.
+    def cost(p):
+        law = unpack(p)
+        return sum(float(np.mean((np.clip(5.0 * n1_level(sp, fd, dt, law, sub_share) - 2.0, 0.0, 1.0)
+                                  - on)[mask] ** 2))
+                   for sp, fd, on, mask in cases)
+
+    # The cost has flat stretches, so we start from a weak and a strong kill
+    # and restart the simplex twice from the better end point.
+    best = None
+    for kill_knee in (0.01, 0.035):
+        start = [inside(x, *r) for x, r in zip((0.04, 0.03, kill_knee, 5e-9), FALL_RANGES)]
+        point, value = nelder_mead(cost, start, [0.5, 0.5, 0.5, 0.5], 400)
+        if best is None or value < best[1]:
+            best = (point, value)
+    point = best[0]
+    for _ in range(2):
+        point, _ = nelder_mead(cost, point, [0.1, 0.1, 0.1, 0.1], 300)
+    return unpack(point)
+
+
+def knee_of(full, low, level):
+    """OUT level below which the falling half's OUT sink falls linearly, from
+    the sink at full level and at a low `level` (V)."""
+    if not (math.isfinite(full) and math.isfinite(low)) or not 0.0 < low < full:
+        raise FitError("OUT knee: the sink at the low level must lie between zero and the full sink")
+    return level * full / low
+
+
+def hold_off(t, first, second, fraction=0.1):
+    """Time from the end of the first half's event to the start of the
+    second's, each where its current crosses `fraction` of its own peak (s)."""
+    t, first, second = (np.asarray(x, dtype=float) for x in (t, first, second))
+    if not (t.shape == first.shape == second.shape) or t.ndim != 1 or len(t) < 3:
+        raise FitError("hold-off: time and currents must be equal 1-D arrays")
+    if not np.all(np.isfinite(t + first + second)) or np.any(np.diff(t) <= 0):
+        raise FitError("hold-off: garbled record")
+    if np.max(first) <= 0 or np.max(second) <= 0:
+        raise FitError("hold-off: a half never fired")
+    onset = np.nonzero(second > fraction * np.max(second))[0][0]
+    before = np.nonzero(first[:onset] > fraction * np.max(first))[0]
+    if len(before) == 0 or before[-1] + 1 >= onset:
+        raise FitError("hold-off: no event of the first half ended before the second fired")
+    return float(t[onset] - t[before[-1]])
 
 
 def supply_on(vin, bleed):
@@ -431,14 +588,18 @@ echo "gatecap $ctotal $&cm"
 .endc
 """
 
-# Three copies of the FDA, each with the gate held at its 0 mA level by the
-# follower and the array as in the regulator, see VOUT driven along the
-# transistors' own load step, along a plain droop at the same rate (20 mA in
-# 500 ns into 100 pF) and along its mirror image as a rise.
+# Copies of the FDA, each with the gate held at its 0 mA level by the
+# follower and the array as in the regulator, and with its own bias as on the
+# chip. VOUT is driven along the transistors' own load step, along a plain
+# droop at the same rate (20 mA in 500 ns into 100 pF) and its mirror image
+# as a rise, along a droop whose rate grows slowly, and along a droop followed
+# by a steady rise and the other way round, which show the hold-offs.
+RIGS = ("droop", "rise", "step", "slow", "droop_rise", "rise_droop")
+
 FDA = """
 vsup vin 0 dc {vdd}
+.subckt fda_rig vin drive
 xbias vin 0 nbias pbias euryldo_bias
-.subckt fda_rig vin nbias pbias drive
 xfda vin 0 vout gate_f out_f nbias pbias euryldo_fda
 vgate gate_f gate 0
 vmeter out_f out 0
@@ -453,47 +614,101 @@ rhold out in 10meg
 rsrc drive vsense 1m
 vsense vsense vout 0
 .ends
-xdroop vin nbias pbias droop fda_rig
-xrise vin nbias pbias rise fda_rig
-xstep vin nbias pbias step fda_rig
-vdroop droop 0 pwl(
-{droop}
-+ )
-vrise rise 0 pwl(
-{rise}
-+ )
-vstep step 0 pwl(
-{step}
-+ )
+@RIGS@
 .control
 tran 0.1n 1.6u 0 0.1n
-let droop_sink = -i(v.xdroop.vgate)
-let droop_out = -i(v.xdroop.vmeter)
-let rise_sink = -i(v.xrise.vgate)
-let rise_out = -i(v.xrise.vmeter)
-let step_sink = -i(v.xstep.vgate)
-let step_out = -i(v.xstep.vmeter)
-linearize droop_sink droop_out rise_sink rise_out step_sink step_out v(droop) v(rise) v(step) v(xdroop.out) v(xrise.out) v(xstep.out)
-wrdata fda.dat droop_sink droop_out rise_sink rise_out step_sink step_out v(droop) v(rise) v(step) v(xdroop.out) v(xrise.out) v(xstep.out)
+@LETS@
+linearize @SAVED@
+wrdata fda.dat @SAVED@
 .endc
 """
+
+
+def fda_deck(vtail, drives):
+    """The FDA deck for the rigs' PWL drives; each rig writes its gate sink, OUT
+    sink, VOUT, OUT and gate level, in that order."""
+    rigs, lets, saved = [], [], []
+    for name, points in zip(RIGS, drives):
+        rigs += ["x%s vin %s fda_rig" % (name, name), "v%s %s 0 pwl(" % (name, name), points, "+ )"]
+        lets += ["let %s_sink = -i(v.x%s.vgate)" % (name, name),
+                 "let %s_out = -i(v.x%s.vmeter)" % (name, name)]
+        saved += ["%s_sink" % name, "%s_out" % name, "v(%s)" % name,
+                  "v(x%s.out)" % name, "v(x%s.gate)" % name]
+    deck = FDA.replace("{vtail}", "%.4f" % vtail).replace("@RIGS@", "\n".join(rigs))
+    return deck.replace("@LETS@", "\n".join(lets)).replace("@SAVED@", " ".join(saved))
+
 
 FDA_AT = 1e-6
 
 
 def fda_stimuli(level, wave_t, wave_v):
-    """PWL points of the three VOUT drives: droop, rise and the replayed step."""
+    """PWL points of the VOUT drives, in the order of RIGS."""
     accel = 0.02 / (0.5e-6 * 100e-12)
-    edge = math.sqrt(2 * 0.25 / accel)
-    drives = []
-    for sign in (-1.0, 1.0):
+
+    def parabola(sign, depth, rate, after=()):
+        edge = math.sqrt(2 * depth / rate)
         points = [(0.0, level), (FDA_AT, level)]
-        for t in np.arange(0.5e-9, edge, 0.5e-9):
-            points.append((FDA_AT + t, level + sign * 0.5 * accel * t * t))
-        points.append((FDA_AT + edge, level + sign * 0.25))
-        drives.append(points)
-    drives.append([(0.0, level)] + [(FDA_AT + t, v) for t, v in zip(wave_t, wave_v)])
+        points += [(FDA_AT + t, level + sign * 0.5 * rate * t * t)
+                   for t in np.arange(0.5e-9, edge, 0.5e-9)]
+        points.append((FDA_AT + edge, level + sign * depth))
+        points += [(FDA_AT + edge + span, level + sign * depth + change) for span, change in after]
+        return points
+
+    drives = [parabola(-1.0, 0.25, accel), parabola(1.0, 0.25, accel),
+              [(0.0, level)] + [(FDA_AT + t, v) for t, v in zip(wave_t, wave_v)],
+              parabola(-1.0, 0.1, 20e12),
+              parabola(-1.0, 0.1, accel, [(350e-9, 0.35)]),
+              parabola(1.0, 0.1, accel, [(300e-9, -0.6)])]
     return ["\n".join("+ %.5e %.6f" % point for point in points) for points in drives]
+
+
+# The slow sense's time constants, the fast sense's and Msub's share are set
+# from the schematic: Rb (28 kohm) with C1 (2 pF) and with Cb (4 pF), Cb
+# against the replica's 1/gm at 2 uA (17 kohm), Rf (7 kohm) with Cf (1 pF),
+# and Msub's 4 uA of the 22 uA that hold N1 low at rest.
+SP_TAU = 57e-9
+SAG_TAU = 113e-9
+SAG_RECOVER = 69e-9
+KILL_TAU = 7e-9
+SUB_SHARE = 4.0 / 22.0
+
+# FDA copies with VOUT falling at 3 V/us, which holds N1 high, and references
+# with VOUT still. The gate of one pair is swept slowly, of the other pulled
+# down 350 mV in 10 ns; the references' gate currents are subtracted. A third
+# copy sees OUT at 0.25 V in place of 1 V.
+CLAMP_SWEEP = (1.12e-6, 1.44e-6)
+CLAMP_FAST = (1.15e-6, 1.35e-6)
+OUT_LOW = 0.25
+
+CLAMP = """
+vsup vin 0 dc {vdd}
+xbias vin 0 nbias pbias euryldo_bias
+vfall fall 0 pwl(0 1.4 1u 1.4 1.5u -0.1)
+vstill still 0 dc 1.4
+vsweep sweep 0 pwl(0 {vdd - 0.5} 1.1u {vdd - 0.5} 1.45u {vdd - 1.2})
+vfast fast 0 pwl(0 {vdd - 0.5} 1.2u {vdd - 0.5} 1.21u {vdd - 0.85})
+vhigh high 0 dc 1.0
+vlow low 0 dc 0.25
+vother other 0 dc 1.0
+.subckt clamp_copy vin vout drive out nbias pbias
+xfda vin 0 vout gate out nbias pbias euryldo_fda
+vmeter drive gate 0
+.ends
+xon vin fall sweep high nbias pbias clamp_copy
+xlow vin fall sweep low nbias pbias clamp_copy
+xoff vin still sweep other nbias pbias clamp_copy
+xfast vin fall fast other nbias pbias clamp_copy
+xfastoff vin still fast other nbias pbias clamp_copy
+.control
+tran 0.1n 1.5u 0 0.1n
+let sink = i(v.xon.vmeter) - i(v.xoff.vmeter)
+let full = -i(vhigh)
+let low = -i(vlow)
+let fastsink = i(v.xfast.vmeter) - i(v.xfastoff.vmeter)
+linearize v(sweep) sink full low v(fast) fastsink
+wrdata clamp.dat v(sweep) sink full low v(fast) fastsink
+.endc
+"""
 
 
 TRANSISTORS = """
@@ -512,6 +727,70 @@ linearize v(vout)
 wrdata transistor_step.dat v(vout)
 .endc
 """
+
+
+def fda_parameters(fda, clamp, vdd, ut):
+    """The FDA's parameters of the model from the rigs' table (see fda_deck)
+    and the clamp bench's (see CLAMP)."""
+    dt = 0.1e-9
+
+    # clamp and OUT sink with N1 held high
+    t = clamp[:, 0]
+    sweep = (t > CLAMP_SWEEP[0]) & (t < CLAMP_SWEEP[1])
+    gate, sink, high, low, fast_gate, fast_sink = clamp[:, 1:12:2].T
+    law = fit_clamp(gate[sweep], sink[sweep], ut)
+    fall_out = float(np.median(high[sweep]))
+    out_knee = knee_of(fall_out, float(np.median(low[sweep])), OUT_LOW)
+    grid = np.arange(CLAMP_FAST[0], CLAMP_FAST[1], dt)
+    follow, settle = fit_clamp_follow(np.interp(grid, t, fast_gate), np.interp(grid, t, fast_sink),
+                                      dt, law, ut)
+
+    # hold-offs: each half's OUT current marks its events
+    t = fda[:, 0]
+    rigs = {name: dict(zip(("sink", "out", "vout", "level", "gate"), fda[:, 10 * k + 1:10 * k + 10:2].T))
+            for k, name in enumerate(RIGS)}
+    start, stop = FDA_AT - 10e-9, FDA_AT + 500e-9
+    after = t >= start
+    droop_rise, rise_droop = rigs["droop_rise"], rigs["rise_droop"]
+    rise_hold = hold_off(t[after], droop_rise["out"][after], -droop_rise["out"][after])
+    fall_hold = hold_off(t[after], -rise_droop["out"][after], rise_droop["out"][after])
+    rise_on = t[after][np.nonzero(-droop_rise["out"][after] > 0.1 * np.max(-droop_rise["out"][after]))[0][0]]
+    fall_on = t[after][np.nonzero(rise_droop["out"][after] > 0.1 * np.max(rise_droop["out"][after]))[0][0]]
+
+    # falling half, on every stretch where the rising half does not hold it
+    grid = np.arange(start, stop, dt)
+
+    def case(rig, mask_from, mask_to):
+        fall = -np.gradient(np.interp(grid, t, rig["vout"]), dt)
+        full = fall_out * np.clip(np.interp(grid, t, rig["level"]) / out_knee, 0.05, 1.0)
+        on = (np.interp(grid, t, rig["out"]) > 0.5 * full).astype(float)
+        return (sp_drop(fall, dt, SP_TAU, SAG_TAU, SAG_RECOVER), fd_drop(fall, dt, KILL_TAU), on,
+                (grid >= mask_from) & (grid <= mask_to))
+
+    cases = [case(rigs[name], start, stop) for name in ("droop", "step", "slow")]
+    cases += [case(droop_rise, start, rise_on - 10e-9), case(rise_droop, fall_on, stop)]
+    fall = fit_fall(cases, dt, SUB_SHARE)
+
+    # rising half, before the falling half could hold it
+    rise_rig = rigs["rise"]
+    rising = fda_cases([t, t], [rise_rig["vout"], rise_droop["vout"]],
+                       [-rise_rig["sink"], -rise_droop["sink"]],
+                       [(start, FDA_AT + 300e-9), (start, fall_on - 10e-9)])
+    rise = fit_fda(rising)
+    early = t < fall_on
+    rise_share, _ = fit_share(np.concatenate([-rise_rig["sink"], -rise_droop["sink"][early]]),
+                              np.concatenate([-rise_rig["out"], -rise_droop["out"][early]]),
+                              np.concatenate([rise_rig["level"], rise_droop["level"][early]]),
+                              out_knee)
+    return {
+        "fall_threshold": fall[0], "fall_knee": fall[1], "kill_knee": fall[2], "fall_fill": fall[3],
+        "sp_tau": SP_TAU, "sag_tau": SAG_TAU, "sag_recover": SAG_RECOVER, "kill_tau": KILL_TAU,
+        "sub_share": SUB_SHARE, "clamp_vsg": vdd - law[1], "clamp_ispec": law[0], "clamp_n": law[2],
+        "clamp_follow": follow, "clamp_tau": settle, "fall_out": fall_out, "out_knee": out_knee,
+        "rise_threshold": rise[0], "rise_knee": rise[1], "rise_scale": rise[2],
+        "rise_tau": rise[3], "rise_max": rise[4], "rise_share": rise_share,
+        "rise_hold": rise_hold, "fall_hold": fall_hold,
+    }
 
 
 def run_model(folder, params, vdd, trace, step_us=60.0, stop_us=70.0):
@@ -589,36 +868,14 @@ def main():
     step = run.table("transistor_step.dat", 1)
     u_transistors = undershoot(step[:, 0], step[:, 1], STEP_AT, STEP_AT + 10e-6)
 
-    # FDA on that step's VOUT, then on a plain droop and rise
+    # FDA on that step's VOUT and on the plain drives
     pre = (step[:, 0] > STEP_AT - 2e-6) & (step[:, 0] < STEP_AT)
     level = float(np.mean(step[pre, 1]))
     wave_t = np.arange(-10e-9, 550e-9, 0.2e-9)
     wave_v = np.interp(STEP_AT + wave_t, step[:, 0], step[:, 1])
-    droop, rise, replay = fda_stimuli(level, wave_t, wave_v)
-    deck = FDA.replace("{vtail}", "%.4f" % vtail_20)
-    deck = deck.replace("{droop}", droop).replace("{rise}", rise).replace("{step}", replay)
-    run.ngspice("fda", deck)
-    fda = run.table("fda.dat", 12)
-    t = fda[:, 0]
-    droop_sink, droop_out, rise_sink, rise_out, step_sink, step_out = fda[:, 1:12:2].T
-    v_droop, v_rise, v_step, out_droop, out_rise, out_step = fda[:, 13:24:2].T
-    first = float(wave_t[np.argmin(np.where(wave_t < 100e-9, wave_v, np.inf))])
-    window = (FDA_AT - 10e-9, FDA_AT + 300e-9)
-    fall = fit_fda(fda_cases([t, t], [-v_droop, -v_step], [droop_sink, step_sink],
-                             [window, (window[0], FDA_AT + first + 3e-9)]))
-
-    # the rising half's current is what the falling half leaves
-    rising = fda_cases([t, t], [v_rise, v_step], [-rise_sink, -step_sink],
-                       [window, (window[0], FDA_AT + 500e-9)])
-    rising = [(slope, i + fda_current(-slope, 0.1e-9, *fall)) for slope, i in rising]
-    rise = fit_fda(rising)
-
-    # shares of the FDA current that go to the amplifier output
-    gate = np.concatenate([droop_sink, step_sink, rise_sink, step_sink])
-    out = np.concatenate([droop_out, step_out, rise_out, step_out])
-    level = np.concatenate([out_droop, out_step, out_rise, out_step])
-    fall_share, out_knee = fit_share(gate, out, level)
-    rise_share, _ = fit_share(-gate, -out, level, out_knee)
+    run.ngspice("fda", fda_deck(vtail_20, fda_stimuli(level, wave_t, wave_v)))
+    run.ngspice("clamp", CLAMP)
+    fda = fda_parameters(run.table("fda.dat", 5 * len(RIGS)), run.table("clamp.dat", 6), vdd, ut)
 
     params = {
         "gm_k": gm_k, "gm_ispec": gm_ispec, "tail_rest": tail_rest,
@@ -628,17 +885,16 @@ def main():
         "array_ispec": array_ispec, "array_vth": array_vth, "array_n": array_n,
         "array_lambda": array_lambda, "vsd_fit": vdd - 1.4,
         "c_gate": cap_total - c_m, "c_m": c_m,
-        "fall_threshold": fall[0], "fall_knee": fall[1], "fall_scale": fall[2],
-        "fall_tau": fall[3], "fall_max": fall[4],
-        "rise_threshold": rise[0], "rise_knee": rise[1], "rise_scale": rise[2],
-        "rise_tau": rise[3], "rise_max": rise[4],
-        "fall_share": fall_share, "rise_share": rise_share, "out_knee": out_knee,
         "fb_ratio": ratio, "i_bleed": bleed, "vin_on": vin_on, "temp_c": temp,
     }
+    params.update(fda)
     for name, value in params.items():
         print("%-15s %.6g" % (name, value), file=log)
     print("follower shift at 20 mA %.4g, r_gate at 0 and 20 mA %.4g %.4g" % (shift20, r0, r20),
           file=log)
+    print("clamp closes at %.4g V of gate, where the array carries %.4g mA" %
+          (vdd - fda["clamp_vsg"], 1e3 * float(ekv_current(fda["clamp_vsg"], array_ispec, array_vth,
+                                                            array_n, ut))), file=log)
 
     # model on the same step
     t_model, v_model = run_model(folder, params, vdd, "model_step.dat")
