@@ -319,7 +319,7 @@ def fit_fall(cases, dt, sub_share):
         return math.log(math.log(x / low) / math.log(high / x))
 
     # N1 is compared with the on-times where it crosses half, on a ramp from
-    # 0.4 to 0.6 that keeps the cost smooth; its full swing would favour a fast fill.
+    # 0.4 to 0.6 that keeps the cost smooth. Its full swing would favour a fast fill.
     def cost(p):
         law = unpack(p)
         return sum(float(np.mean((np.clip(5.0 * n1_level(sp, fd, dt, law, sub_share) - 2.0, 0.0, 1.0)
@@ -674,7 +674,7 @@ SUB_SHARE = 4.0 / 22.0
 
 # FDA copies with VOUT falling at 3 V/us, which holds N1 high, and references
 # with VOUT still. The gate of one pair is swept slowly, of the other pulled
-# down 350 mV in 10 ns; the references' gate currents are subtracted. A third
+# down 350 mV in 10 ns. The references' gate currents are subtracted, and a third
 # copy sees OUT at 0.25 V in place of 1 V.
 CLAMP_SWEEP = (1.12e-6, 1.44e-6)
 CLAMP_FAST = (1.15e-6, 1.35e-6)
