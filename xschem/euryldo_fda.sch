@@ -24,6 +24,9 @@ T {A falling event discharges HF; 0.5 uA\nbrings it back about 170 ns after\nthe
 T {rise sense and path} 4500 -800 0 0 0.4 0.4 {}
 T {3 uA against the 2 uA of Mon\nkeeps the sources off at rest.} 5150 -680 0 0 0.2 0.2 {}
 T {Mp5 and Mp4 rest off, so their\nmismatch does not matter.} 5560 -680 0 0 0.2 0.2 {}
+T {release sink} 6050 -800 0 0 0.4 0.4 {}
+T {Mrm mirrors Mp3 into the Mrd diode, and Msink is ten\ntimes Mrd. Mrb (0.5 uA) holds RS low until Mp3 carries\n0.5 uA, so the sink rests off and stops with the slope,\nand Mkr holds it off with the rest of the rising half.\nAt 80 times, VOUT was held flat while the array still\nconducted, and the peak only came later.} 6100 120 0 0 0.2 0.2 {}
+T {C2 is 19 x 19, so the rising half fires earlier in a\nrelease. From 21 x 21 up it fires on the slow rise of a\nstart-up at ss_cold and 20 mA in one mismatch sample\n(seed 22), and VOUT is still low 20 us in.} 4600 120 0 0 0.2 0.2 {}
 N 120 -550 120 -580 {lab=VIN}
 N 80 -550 60 -550 {lab=B}
 N 60 -550 60 -500 {lab=B}
@@ -343,7 +346,7 @@ C {lab_pin.sym} 4800 -50 0 0 {name=l60 lab=BN}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4800 -300 0 0 {name=Rn L=60 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 4800 -350 0 0 {name=l61 lab=SN}
 C {lab_pin.sym} 4800 -250 0 0 {name=l62 lab=BN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 -300 0 0 {name=C2 W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 -300 0 0 {name=C2 W=19 L=19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 5000 -350 0 0 {name=l63 lab=SN}
 C {lab_pin.sym} 5000 -250 0 0 {name=l64 lab=VOUT}
 C {sky130_fd_pr/nfet_01v8.sym} 5200 0 0 0 {name=Mon[3:0] W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -362,3 +365,35 @@ C {lab_pin.sym} 5760 -550 0 0 {name=l72 lab=N3}
 C {lab_pin.sym} 5820 -500 0 0 {name=l73 lab=OUT}
 C {lab_pin.sym} -100 -700 0 0 {name=l74 lab=VIN}
 C {lab_pin.sym} -100 300 0 0 {name=l75 lab=VSS}
+N 6140 -550 6140 -580 {lab=VIN}
+N 6100 -550 6080 -550 {lab=N3}
+N 6140 -520 6140 -500 {lab=RS}
+N 6140 -580 6140 -700 {lab=VIN}
+N 6140 0 6140 30 {lab=VSS}
+N 6140 30 6140 300 {lab=VSS}
+N 6100 0 6080 0 {lab=RS}
+N 6080 0 6080 -50 {lab=RS}
+N 6080 -50 6140 -50 {lab=RS}
+N 6140 -50 6140 -30 {lab=RS}
+N 6140 -50 6140 -70 {lab=RS}
+N 6340 0 6340 30 {lab=VSS}
+N 6340 30 6340 300 {lab=VSS}
+N 6300 0 6280 0 {lab=NBIAS}
+N 6340 -30 6340 -50 {lab=RS}
+N 6580 0 6580 30 {lab=VSS}
+N 6580 30 6580 300 {lab=VSS}
+N 6540 0 6520 0 {lab=RS}
+N 6580 -30 6580 -50 {lab=VOUT}
+N 5820 -700 6140 -700 {lab=VIN}
+N 5220 300 6580 300 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 6120 -550 0 0 {name=Mrm W=1 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6080 -550 0 0 {name=lr1 lab=N3}
+C {lab_pin.sym} 6140 -500 0 0 {name=lr2 lab=RS}
+C {lab_pin.sym} 6140 -70 0 0 {name=lr3 lab=RS}
+C {sky130_fd_pr/nfet_01v8.sym} 6120 0 0 0 {name=Mrd W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6280 0 0 0 {name=lr4 lab=NBIAS}
+C {lab_pin.sym} 6340 -50 0 0 {name=lr5 lab=RS}
+C {sky130_fd_pr/nfet_01v8.sym} 6320 0 0 0 {name=Mrb W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6520 0 0 0 {name=lr6 lab=RS}
+C {lab_pin.sym} 6580 -50 0 0 {name=lr7 lab=VOUT}
+C {sky130_fd_pr/nfet_01v8.sym} 6560 0 0 0 {name=Msink W=1 L=0.15 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
