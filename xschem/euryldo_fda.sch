@@ -20,7 +20,7 @@ T {Array finger replica at 1.5 uA\n(about 1.5 mA in the array at tt).\nMc stops 
 T {Mc and Mcr sit in wells tied to\ntheir sources, so the clamp keeps\nits headroom at ss_cold.} 2200 -620 0 0 0.2 0.2 {}
 T {Weak on purpose: OUT pulled hard\nalso pulls VOUT down through C_c.} 2600 120 0 0 0.2 0.2 {}
 T {hold-offs} 3350 -800 0 0 0.4 0.4 {}
-T {A falling event discharges HF; 0.5 uA\nbrings it back about 170 ns after\nthe last firing at tt, and Mkr\nholds N3 high meanwhile. HR does the\nsame for the rising half, through Mkf.} 3400 120 0 0 0.2 0.2 {}
+T {A falling event discharges HF; 0.5 uA\nbrings it back about 170 ns after\nthe last firing at tt, and Mkr\nholds N3 high meanwhile. HR holds the\nfalling half off through Mkf, for\nabout 50 ns after a rising event.} 3400 120 0 0 0.2 0.2 {}
 T {rise sense and path} 4500 -800 0 0 0.4 0.4 {}
 T {3 uA against the 2 uA of Mon\nkeeps the sources off at rest.} 5150 -680 0 0 0.2 0.2 {}
 T {Mp5 and Mp4 rest off, so their\nmismatch does not matter.} 5560 -680 0 0 0.2 0.2 {}

@@ -284,6 +284,20 @@ half and a knee below which the falling half's share drops, and the FDA is
 also fitted on a replay of the transistors' own load step. The same corner
 then reads 185 mV against 181 mV.
 
+## A fit that matched the wrong dip
+
+The first fit of the new FDA (slow sense, kill and clamp) agreed within 1% at
+tt, but only because a dip about 360 ns into the edge happened to match the
+transistors' depth. Its fitted values made no physical sense (a 260 ns slow
+lag, a kill at 0.05 V/us, a clamp slope factor under 1), and at ff_hot it was
+144% off. A single lag, with or without a hard kill, could not match both the
+fast and the slow droop rigs, and without N1 as a state that integrates Mo
+against Mk and Msub the model fired about 10 ns early. The model now carries
+N1, a clamp fitted on its own deck (VOUT falling at 3 V/us to hold N1 high,
+then slow and fast gate sweeps), and the hold-offs measured on the rigs. It
+agrees within 0.2 to 10.2% on the schematic (`signoff sim ... model
+--schematic`, four corners) and 0.5% at tt with the core extracted.
+
 # Supply rejection and the dead reference
 
 The runs below are `signoff sim` runs on the schematic netlists, because the
@@ -459,7 +473,7 @@ from a fast slope sense. The slow sense is as before (C1 of 2 pF onto SP,
 replica biased at 2 uA. The fast sense couples VOUT through Cf (1 pF) onto FD,
 about 7 kohm from its own NMOS replica, so FD sits about 7 ns times the slope
 below its rest while VOUT falls. Mo drives a small node N1 through a PMOS
-cascode, against Msub (4 uA, NBIAS) and Mk (11 uA, gated by FD) through an
+cascode, against Msub (4 uA, NBIAS) and Mk (gated by FD, about 18 uA at rest since attempt 9) through an
 NMOS cascode. N1 therefore rises only while VOUT falls faster than about
 1.4 V/us (`fda_step` threshold, 1.37 to 1.49 V/us over the corners), and it
 falls again once VOUT stops falling, whatever the depth of SP. N1 drives three
@@ -522,6 +536,32 @@ after the attempts).
    (rather than 11) the regulator then started from the held reference at
    ss_cold into a relaxation cycle of the two halves (startup_held 60 us);
    11 uA starts in 8.4 us.
+9. Over 30 mismatch samples (`signoff sim ... load_step --samples 30`,
+   schematic) 5 samples at tt and 11 at ss_cold ended in relaxation cycles,
+   and the locked row `vout_mismatch_1v95_0ma` failed at tt (samples 2, 7, 9,
+   11 and 28) and at ss_hot. With the waveforms of the stuck samples saved,
+   VOUT came back from the release overshoot at the bleed's 0.15 V/us, and in
+   a sample whose kill was weak (Mbf and Mk drawn alike, so the kill rested
+   at only a few uA over Mo) the falling half fired on that slow return,
+   pulled OUT and the gate, and held VOUT near VIN. At ss_cold sample 22 the
+   rising half cycled instead, with VOUT near 1.23 V. The previous circuit
+   (slow sense alone, a04bfa3) had no stuck sample at ss_cold (undershoot
+   152.6 to 324.9 mV). Tried on scratch copies:
+   - Mnr at W = 6 cured the rising cycles but gave 245 mV of release
+     overshoot at tt.
+   - An OUT-level qualifier (an lvt device from OUT onto HR) kept the falling
+     half off while OUT was high, but at ff_hot OUT rests only 0.14 V under
+     VIN and the FDA never fired (382 mV).
+   - Msub at W = 2 (8 uA): 150 mV at tt, 174 mV at ss_cold.
+   - Mbf narrower than an Mk unit, so FD rests higher and the kill carries
+     more than Mo with margin: W = 0.8 gave 125 mV at tt and 154.7 mV at
+     ss_cold but left ss_hot sample 7 stuck; W = 0.7 gave 129.4 and 155.5 mV,
+     with sample 7 at ss_cold and 1.95 V cycling; W = 0.6 (kill about 18 uA)
+     gave 134.5 mV at tt and 157.3 mV at ss_cold, no stuck sample at tt or
+     ss_cold over the 30, the burst within -49.2 to 37.1 mV over them, and
+     both mismatch rows met at every corner (1.378 to 1.413 V).
+   Kept: Mbf at W = 0.6, and a project row `burst_mismatch` that judges the
+   burst over 30 samples at tt and ss_cold.
 
 Figures of the kept circuit, `signoff sim signoff/euryldo.toml` with
 `--schematic` at each corner (the FDA's drawn layout predates it):
@@ -558,5 +598,5 @@ is the gate not following VIN. At 20 mA the falling half still fires for
 about 1.5 us after the supply step at ss_cold, without a limit cycle. N1
 rests near VSS behind its cascodes rather than at a replica level a quarter
 volt under the sinks' onset; the cascodes keep N1 small enough that the
-remaining swing costs a few ns. The margin against the start-up cycle of
-attempt 8 is one step of the kill (10 to 11 uA).
+remaining swing costs a few ns. The kill now rests near 18 uA (attempt 9), against the 10 uA that
+started into a cycle in attempt 8.
