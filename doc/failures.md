@@ -143,7 +143,8 @@ the gate down). Removing the damping resistor's path, the Miller capacitor
 or the FDA's sinks one at a time left the peak within 3 mV. At ff_hot the
 follower's leakage at -0.13 V of gate drive also holds the gate 0.2 V under
 VIN once the amplifier's output is at its top, and VOUT rests near 0.55 V.
-Still open (`startup_vref_low`).
+The start-up detectors of the third circuit closed it ("Output held up while
+the reference is dead" below).
 
 ## FDA halves that ran into each other
 
@@ -562,6 +563,37 @@ after the attempts).
      both mismatch rows met at every corner (1.378 to 1.413 V).
    Kept: Mbf at W = 0.6, and a project row `burst_mismatch` that judges the
    burst over 30 samples at tt and ss_cold.
+10. The release sink from VOUT, now ended by the slope and held off by HF.
+   With the nodes of a tt release saved, the array follows the load down to
+   about 4 mA and runs ahead of it by only 0.1 to 0.27 mA for about 60 ns at
+   the end of the edge, about 20 pC in all. A sink of 20 mA for 100 ns would
+   take 2 nC, so only the sink's gain and timing matter. The rising half
+   fires late (N3 falls about 30.40 us, Mp5 peaks at 54 uA), after about
+   100 mV of the rise, and VOUT then falls back at only 75 to 80 mV/us (the
+   bleed, less what the array still passes), which sets `release_settle`.
+   Overshoot (mV) at tt, ss_cold, ss_hot and ff_hot, schematic, `load_step`:
+   - Before: 197.6, 173.6, 222.0, 222.1 (release_settle 3.28 to 3.70 us).
+   - Mrm mirrors Mp3 into a diode Mrd, Msink is 40 units (gain 80) from
+     VOUT, Mrb (0.5 uA) holds RS low at rest: 200.3, 165.2, 217.5, 232.6
+     (3.67 to 4.47 us). The sink flattened VOUT and with it SN, so Mp5 pushed
+     less, the gate lagged and VOUT crept to a later peak. Gains of 10 to 80
+     gave 185.6 to 200.3 mV at tt.
+   - Gain 10 and C2 at 23 x 23, so the rising half fires earlier: 137.9,
+     121.5, 160.0, 150.5 (2.07 to 3.14 us). Over 30 mismatch samples, ss_cold
+     1.7 V 20 mA sample 22 ended at 0.906 V: the rising half fired again and
+     again on the slow rise of the start-up and held the gate. C2 alone did
+     it (0.631 V without the sink). On that sample C2 up to 20 x 20 starts,
+     21 x 21 gives 1.269 V. Mp5 three times and Mp4 twice without a sink
+     gave 199.8 mV and 4.73 us.
+   - Gain 10 and C2 at 19 x 19 (kept): 158.3, 140.4, 180.2, 184.8 mV,
+     release_settle 3.08 to 3.67 us, the mismatch rows met (1.380 to
+     1.413 V), start-up 0.3 to 1.5 us slower, and no sample stuck over 30 at
+     tt and ss_cold (overshoot 143.2 to 175.5 mV at tt). RS stays under 43 mV
+     after the release and during the step at every corner.
+   The rows stay open. A slope-ended sink cannot shorten the tail, and the
+   margin of C2 against the start-up stall is one step (19 against 21). A
+   faster return at no load in the main loop, or a rising trigger that tells
+   a release from a start-up, would be needed.
 
 Figures of the kept circuit, `signoff sim signoff/euryldo.toml` with
 `--schematic` at each corner (the FDA's drawn layout predates it):
@@ -590,13 +622,32 @@ mismatch samples. On the 0.2 mA steps at 1 mA (tt, ss_cold, ff_hot, scratch
 copies of `small_step` with N1 and N3 saved) N1 stays under 0.1 V and N3
 within 0.1 V of its rest, so neither half fires.
 
-Still open. The burst at ff_hot: the clamp's replica finger is fed from NBIAS,
-which runs 20% high there, and the gate goes a little below VR, so the array
-lands near 3 mA against a load of 1.1 mA. The release rows are as before,
-because the release sink was taken out (attempt 7). The line step at no load
-is the gate not following VIN. At 20 mA the falling half still fires for
-about 1.5 us after the supply step at ss_cold, without a limit cycle. N1
-rests near VSS behind its cascodes rather than at a replica level a quarter
-volt under the sinks' onset; the cascodes keep N1 small enough that the
-remaining swing costs a few ns. The kill now rests near 18 uA (attempt 9), against the 10 uA that
-started into a cycle in attempt 8.
+Still open, from the waveforms of `load_step` with the FDA's nodes saved
+(scratch copies, schematic, tt, ss_cold and ff_hot):
+- The burst at ff_hot. The clamp's replica finger is fed from NBIAS, which
+  runs about 20% high there, and the 40 clamp gates pull VR down 90 mV during
+  the pull, so the gate stops near 1.31 V and the array reaches 3.4 mA at
+  34 ns against a load of 1.4 mA. VOUT then rises 110 mV over its idle.
+- The clamp cannot suit both ends. At ss_cold the gate stops at the clamp
+  with the array near the load (1.6 mA at 39 ns), so the first dip is the
+  deepest point (157 mV). A replica current that helps ss_cold makes ff_hot
+  worse, and the reverse.
+- At ss_cold SP falls 93 mV, and Mo then carries far more than the 18 uA
+  of the kill, so N1 stays high for about 100 ns after VOUT stops falling.
+  The clamp holds the gate meanwhile, so no burst follows.
+- During the rest of the edge the falling half fires again every 30 to 50 ns
+  while the load keeps rising, each time for 10 to 20 ns, and VOUT ripples
+  15 to 30 mV over its sag until the loop catches up (five firings at tt
+  within 250 ns, about twelve at ff_hot). VOUT stays below its idle, and each
+  firing follows a new fall faster than 1.4 V/us. At ff_hot the deepest
+  point (166 mV) comes 455 ns into the edge, where the clamp keeps the FDA
+  from moving the gate further and the amplifier's output slews at about
+  1.2 V/us.
+- The release rows (attempt 10), and the line step at no load, which is the
+  VIN-down step (163 to 175 mV) with the gate not following VIN.
+- N1 rests near VSS behind its cascodes rather than at a replica level a
+  quarter volt under the sinks' onset. The cascodes keep N1 small enough
+  that the remaining swing costs a few ns.
+
+The kill now rests near 18 uA (attempt 9), against the 10 uA that started
+into a cycle in attempt 8.
