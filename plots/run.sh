@@ -60,7 +60,7 @@ sim() {
   fi
 }
 
-sim load_step --corner tt
+sim load_step --corner tt --samples 0
 sim stability --corner tt --at iload=0,0.001,0.02
 sim psrr --corner tt,ss_cold,ff_hot
 sim startup --corner tt --at iload=0,0.02
