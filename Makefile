@@ -14,7 +14,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 .PHONY: all netlists layout plots curves test test-measure test-fit model-test records review crossings clean
 
 all: netlists layout
-	signoff sim signoff/euryldo.toml load_step --corner tt | grep -E 'undershoot_mv'
+	signoff sim signoff/euryldo.toml load_step --corner tt --samples 0 | grep -E 'undershoot_mv'
 
 netlists: $(NETLISTS)
 
