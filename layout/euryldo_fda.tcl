@@ -401,6 +401,40 @@ set xs [row sky130_fd_pr__pfet_01v8 3 0.18 {1} [list $x_mrf] $y_e {{topc 0}}]
 columns $xs {S VR} $y_e $y_rail_e [dict create VR $y_e]
 set mrf_xs $xs
 
+# Release sink: Mrb (L 2) | Mrd, Msink x10 (L 0.15) on their own rail
+# above C2, RS straps above and below, Mrm under the Mp row
+set y_rel 0.0
+set y_rail_r -1.45
+set x_mrb 1.0
+set xs [row sky130_fd_pr__nfet_01v8 1 2 {1} [list $x_mrb] $y_rel {{topc 0}}]
+columns $xs {S -} $y_rel $y_rail_r {}
+set x_rs [lindex $xs end]
+
+set vout_r [expr {$y_rel - 0.25}]
+set x_msink [after [expr {$x_rs + 0.6}] 11 0.15]
+set xs [row sky130_fd_pr__nfet_01v8 1 0.15 {11} [list $x_msink] $y_rel {{}}]
+columns $xs {- S V S V S V S V S V S} $y_rel $y_rail_r [dict create V $vout_r]
+set rs_r [contact $y_rel 1 1 n]
+set bottom [contact $y_rel 1 -1 n]
+set x_rsl [expr {[lindex $xs end] + 0.34}]
+strap [expr {$x_rs - 0.085}] [expr {$x_rsl + 0.085}] $rs_r
+strap [lindex $xs 0] [expr {$x_rsl + 0.085}] $bottom
+draw locali [expr {$x_rsl - 0.085}] [lindex $bottom 0] [expr {$x_rsl + 0.085}] [lindex $rs_r 1]
+rail psd -1.3 [expr {[lindex $xs end] + 0.6}] $y_rail_r
+set release_xs $xs
+
+# Mrd gate to drain
+draw metal1 [expr {[lindex $xs 0] - 0.115}] $y_rel [expr {[lindex $xs 0] + 0.115}] [middle $rs_r]
+mcon [lindex $xs 0] [middle $rs_r]
+
+# Mrm, its gate up to the Mp row's lower strap
+set x_mrm [expr {$x_rs - 0.24}]
+set y_mrm 22.6
+set xs [row sky130_fd_pr__pfet_01v8 1 0.18 {1} [list $x_mrm] $y_mrm {{botc 0}}]
+columns $xs {S -} $y_mrm $y_rail_e {}
+set n3_r [contact $y_mrm 1 1 p]
+draw locali [expr {$x_mrm - 0.085}] [lindex $n3_r 0] [expr {$x_mrm + 0.085}] [lindex [contact $y_f 1 -1 p] 1]
+
 # Rn (four segments of 15 um) between the rising half and the sinks, Rf
 # (6 um) left of Mk, Rb (two of 12.5 um) up the right edge
 set rn [resistor 15 4 21.0 [expr {$y_on + 0.05}] 1]
@@ -537,6 +571,20 @@ track $x_n3 $n3_c $n3_g
 via2 $x_n3 $n3_c
 via2 $x_n3 $n3_g
 
+# RS: Mrm's drain straight down to the release strap
+draw metal1 [expr {$x_rs - 0.115}] $y_rel [expr {$x_rs + 0.115}] [middle $rs_r]
+stack $x_rs [middle $rs_r] 3
+track $x_rs [middle $rs_r] $y_mrm
+via1 $x_rs $y_mrm
+via2 $x_rs $y_mrm
+
+# NBIAS: the pin's stack on row B's strap, down to Mrb
+set x_nb [expr {[lindex [list $vc_b] 0] - 0.8}]
+set nbias_r [contact $y_rel 1 -1 n]
+strap [expr {$x_mrb - 0.9}] [expr {$x_mrb + 0.9}] $nbias_r
+stack $x_mrb [middle $nbias_r] 2
+path metal2 0.13 $x_mrb [middle $nbias_r] $x_mrb [middle $nbias_b] $x_nb [middle $nbias_b]
+
 # GATE: both clamp rails up to the Mp5 drains
 set x_gate1 11.0
 set x_gate2 20.4
@@ -620,11 +668,11 @@ mim 25.0 27.0 $x_cap 6.6 0
 mim 25.0 27.0 [expr {$x_cap + 28.06}] 6.6 1
 mim 5 5 46.0 0.0 0
 mim 5 5 54.06 0.0 0
-mim 8.53 30 0.0 $y_row1 1
-mim 17.07 30 11.59 $y_row1 1
-mim 17.07 30 31.72 $y_row1 0
-mim 17.63 30 51.85 $y_row1 0
-mim 22.5 30 72.54 $y_row1 0
+mim 12.04 30 0.0 $y_row1 1
+mim 17.07 30 15.1 $y_row1 1
+mim 17.07 30 35.23 $y_row1 0
+mim 17.63 30 55.36 $y_row1 0
+mim 22.5 30 76.05 $y_row1 0
 mim 17.07 30 0.0 $y_row2 1
 mim 17.07 30 20.13 $y_row2 0
 mim 17.07 30 40.26 $y_row2 1
@@ -634,7 +682,7 @@ mim 17.07 30 60.39 $y_row2 0
 proc bridge {x1 x2 y1 y2} {
     draw metal3 $x1 $y1 $x2 $y2
 }
-foreach x {10.39 30.52 50.65} {
+foreach x {13.9 34.03 54.16} {
     bridge $x [expr {$x + 1.2}] [expr {$y_row1 + 2.0}] [expr {$y_row1 + 28.0}]
 }
 foreach x {18.93 39.06 59.19} {
@@ -644,23 +692,32 @@ bridge [expr {$x_cap + 26.86}] [expr {$x_cap + 28.06}] 8.0 32.0
 bridge 96.0 96.6 [expr {$y_row1 + 29.0}] 8.0
 
 # Top plates facing each other across a gap, joined on metal4
-foreach {x y} [list 30.52 $y_row1 18.93 $y_row2 59.19 $y_row2] {
+foreach {x y} [list 34.03 $y_row1 18.93 $y_row2 59.19 $y_row2] {
     draw metal4 [expr {$x - 0.5}] [expr {$y + 2.0}] [expr {$x + 1.7}] [expr {$y + 28.0}]
 }
 
 # SP down to C1, from the strap between two Mo columns
 set x_spv [expr {([lindex $mo_xs 3] + [lindex $mo_xs 4]) / 2.0}]
 stack $x_spv [middle $sp_e] 4
-vbar metal4 $x_spv 0.2 [expr {$y_row1 + 29.0}] [middle $sp_e]
+path metal4 0.2 $x_spv [middle $sp_e] $x_spv -1.0 17.5 -1.0 17.5 [expr {$y_row1 + 29.0}]
 
 # FD to Cf
-path metal4 0.2 $x_fd [middle $fd] 41.0 [middle $fd] 41.0 -1.1 53.0 -1.1 53.0 [expr {$y_row1 + 29.0}]
+path metal4 0.2 $x_fd [middle $fd] 41.0 [middle $fd] 41.0 -1.1 57.0 -1.1 57.0 [expr {$y_row1 + 29.0}]
 
 # SN down past Rf to C2
 set y_sn 1.0
 track $x_sn $y_sn $y_snv
 via3 $x_sn $y_sn
 path metal4 0.2 $x_sn $y_sn 5.5 $y_sn 5.5 [expr {$y_row1 + 29.0}]
+
+# VOUT: the Msink drains onto C2's plate
+set x1 [expr {[lindex $release_xs 2] - 0.2}]
+set x2 [expr {[lindex $release_xs 10] + 0.2}]
+bus metal2 $x1 $x2 $vout_r 0.28
+foreach k {2 4 6 8 10} {
+    via2 [lindex $release_xs $k] $vout_r
+}
+draw metal3 $x1 [expr {$y_row1 + 29.0}] $x2 [expr {$vout_r + 0.2}]
 
 # BF down the left edge to Cbf
 set x_bfl -2.0
@@ -692,6 +749,11 @@ via2 45.5 2.2
 bridge 45.3 46.0 1.9 2.5
 bridge 52.86 54.06 1.0 4.0
 
+# VSS: the release rail up to rail C and onto the VSS track
+draw metal1 -1.3 $y_rail_r -0.7 $y_rail_c
+via1 $x_vss $y_rail_r
+via2 $x_vss $y_rail_r
+
 # VIN: rail I along the top to Cb
 via1 39.2 $y_rail_i
 via2 39.2 $y_rail_i
@@ -717,7 +779,6 @@ via3 $hr_b $y_hrc
 path metal4 0.2 $hr_b $y_hrc 57.0 $y_hrc 57.0 4.5
 
 # Ports
-set x_nb [expr {[lindex [list $vc_b] 0] - 0.8}]
 stack $x_nb [middle $nbias_b] 2
 pin VIN metal1 [expr {$vin_x1 - 0.04}] 30.0 [expr {$vin_x1 + 0.26}] 31.0
 pin VSS metal1 -1.3 [expr {$y_rail_c - 0.3}] -0.3 [expr {$y_rail_c + 0.3}]
