@@ -2,7 +2,7 @@
 
 euryldo is a capacitor-less low-dropout regulator for a microcontroller's 1.4 V core rail in SKY130 (sky130A). It runs from 1.7 to 1.95 V and supplies 0 to 20 mA into a load with 100 pF beside it, with no capacitor of its own on the output. A capacitor C_f senses the output's slope, and a fast detector amplifier (FDA) pulls the pass gate and the error amplifier's output down while VOUT falls and pushes them up while it rises, ahead of the slower main loop. The technique follows "Full on-chip low dropout voltage regulator with an enhanced transient response for low power systems" (Ameziane et al., sections 2.1 to 2.3).
 
-The main loop and its start-up meet the specification at every corner. The load-step undershoot and release overshoot, the PSRR at 10 kHz at ss_cold and the output during a supply ramp with a dead reference do not, and they are listed below with their figures.
+The main loop, its start-up and the supply rejection meet the specification at every corner. The undershoot of the load step misses at ss_cold and ff_hot, and the release overshoot, three rows of the project's own on the fast path and the line step at no load miss too. They are listed below with their figures.
 
 ## Pins
 
@@ -26,47 +26,53 @@ The main loop and its start-up meet the specification at every corner. The load-
 
 ## Results
 
-Every figure in the four corner columns comes from one `signoff run signoff/euryldo.toml` of 2026-12-24, with the amplifier, the buffer and the FDA extracted from their layouts (Magic, capacitance only) and the bias, the pass array and the divider simulated from their schematics. The last column is the same row at tt with every block as a schematic, from a run of the same configuration without the layout keys on the same day. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_hot (1.95 V, 85 C), with passives high at ss and low at ff.
+Every figure in the four corner columns comes from one `signoff run signoff/euryldo.toml` of 2026-12-25, with the amplifier, the buffer and the FDA extracted from their layouts (Magic, capacitance only) and the bias, the pass array and the divider simulated from their schematics. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 85 C) and ff_hot (1.95 V, 85 C), with passives high at ss and low at ff. Schematic runs of the same circuit are in `doc/failures.md` ("The third fast path: FDA").
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | tt, schematic | Status |
-|---|---|---|---|---|---|---|---|
-| undershoot, 0 to 20 mA in 500 ns (mV) | at most 150 | 202 | 181 | 219 | 199 | 185 | missed |
-| settling to 14 mV (us) | at most 2 | 0.56 | 0.66 | 0.66 | 0.55 | 0.55 | met |
-| phase margin, worst of 0, 1, 20 mA (deg) | at least 45 | 63.4 | 61.1 | 63.0 | 65.6 | 61.6 | met |
-| Vout, 30 mismatch samples, 1.7 V, 20 mA (V) | 1.358 to 1.442 | 1.388 to 1.415 | 1.379 to 1.407 | 1.388 to 1.415 | 1.394 to 1.422 | 1.385 to 1.414 | met |
-| Vout, 30 mismatch samples, 1.95 V, 0 mA (V) | 1.358 to 1.442 | 1.394 to 1.422 | 1.386 to 1.415 | 1.394 to 1.423 | 1.403 to 1.431 | 1.389 to 1.421 | met |
-| PSRR at 10 kHz, 20 mA (dB) | at least 40 | 42.9 | 33.3 | 41.2 | 43.6 | 43.3 | missed at ss_cold |
-| quiescent current, no load (uA) | at most 50 | 35.1 | | | | 35.1 | met |
-| function at tt (mV from 1.4 V) | at most 42 | 8.3 | | | | 8.3 | met |
-| function at every corner (mV) | at most 42 | 8.3 | 7.0 | 8.7 | 17.0 | 8.3 | met |
-| start-up, 10 us ramp, 0 and 20 mA (us) | at most 50 | 11.0 | 14.8 | 9.8 | 11.7 | 11.2 | met |
-| start-up with VIN up, reference held dead (us) | at most 50 | 5.2 | 9.5 | 3.9 | 2.3 | 4.9 | met |
-| follower overshoot, 0 and 20 mA (%) | at most 20 | 0.02 | 0.03 | 0.02 | 0.02 | 0.05 | met |
-| release overshoot, 20 to 0 mA in 500 ns (mV) | at most 150 | 201 | 178 | 226 | 224 | 196 | missed |
-| ringing after 0.2 mA steps at 1 and 20 mA (%) | at most 25 | 0.004 | 0 | 0.012 | 0.004 | 0.66 | met |
-| highest Vout with VREF held at 0 V (V) | at most 0.2 | 0.79 | 0.43 | 0.84 | 1.10 | 0.77 | missed |
-| FDA current at rest (uA) | at most 0.1 | 0.0001 | 0.00001 | 0.0022 | 0.031 | 0.0001 | met |
-| FDA gate current at a 4 V/us droop, in circuit (uA) | at least 200 | 259 | 251 | 259 | 273 | | met |
-| model against transistors, undershoot (%) | at most 15 | 6.1 | 10.6 | 4.1 | 4.3 | | met |
-| model's amplifier Gm at 20 mA (uS) | at least 214 | 278 | 298 | 265 | 253 | | met |
-| stretch: undershoot (mV) | at most 100 | 202 | 181 | 219 | 199 | 185 | missed |
-| stretch: PSRR at 1 MHz (dB) | at least 10 | 4.5 | 4.0 | 3.4 | 4.8 | 5.0 | missed |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| undershoot, 0 to 20 mA in 500 ns (mV) | at most 150 | 132.8 | 150.03 | 148.1 | 168.2 | missed at ss_cold and ff_hot |
+| settling to 14 mV (us) | at most 2 | 0.62 | 0.59 | 0.69 | 0.81 | met |
+| burst, highest VOUT over its idle after the first dip (mV) | at most 40 | 3.2 | -36.6 | -23.2 | 123.3 | missed at ff_hot |
+| burst over 30 mismatch samples (mV) | at most 40 | -39.8 to 27.2 | -49.2 to -31.9 | | | met |
+| release overshoot, 20 to 0 mA in 500 ns (mV) | at most 150 | 159.9 | 141.4 | 183.0 | 183.8 | missed but at ss_cold |
+| release settling to 14 mV (us) | at most 2.5 | 3.44 | 3.25 | 3.83 | 3.46 | missed |
+| line step, 1.7 to 1.95 V and back in 500 ns, 0 mA (mV) | at most 150 | 171.2 | 174.4 | 177.7 | 166.6 | missed |
+| line step, the same at 20 mA (mV) | at most 150 | 43.0 | 59.4 | 47.2 | 36.6 | met |
+| phase margin, worst of 0, 1, 20 mA (deg) | at least 45 | 64.8 | 61.9 | 64.6 | 66.6 | met |
+| Vout, 30 mismatch samples, 1.7 V, 20 mA (V) | 1.358 to 1.442 | 1.378 to 1.415 | 1.377 to 1.414 | 1.379 to 1.415 | 1.380 to 1.416 | met |
+| Vout, 30 mismatch samples, 1.95 V, 0 mA (V) | 1.358 to 1.442 | 1.379 to 1.415 | 1.377 to 1.414 | 1.379 to 1.416 | 1.381 to 1.418 | met |
+| PSRR at 10 kHz, 20 mA (dB) | at least 40 | 46.7 | 42.4 | 44.7 | 47.0 | met |
+| quiescent current, no load (uA) | at most 50 | 43.6 | | | | met |
+| function at every corner (mV from 1.4 V) | at most 42 | 1.2 | 1.8 | 1.5 | 3.5 | met |
+| start-up, 10 us ramp, worst of 0 and 20 mA (us) | at most 50 | 20.4 | 31.7 | 20.1 | 14.3 | met |
+| start-up with VIN up, reference held dead (us) | at most 50 | 16.4 | 11.5 | 17.2 | 10.7 | met |
+| highest Vout with VREF held at 0 V (V) | at most 0.2 | 0.080 | 0.068 | 0.100 | 0.088 | met |
+| follower overshoot, 0 and 20 mA (%) | at most 20 | 0.02 | 0.02 | 0.02 | 0.03 | met |
+| ringing after 0.2 mA steps at 1 and 20 mA (%) | at most 25 | 4.1 | 2.9 | 3.0 | 1.9 | met |
+| FDA current at rest (uA) | at most 0.1 | 0.0002 | 0.00001 | 0.0023 | 0.031 | met |
+| FDA gate current at a 4 V/us droop, in circuit (uA) | at least 200 | 360 | 276 | 338 | 431 | met |
+| model against transistors, undershoot (%) | at most 15 | 0.5 | 1.8 | 7.7 | 0.7 | met |
+| model's amplifier Gm at 20 mA (uS) | at least 214 | 252.7 | 270.0 | 238.5 | 228.7 | met |
+| stretch: undershoot (mV) | at most 100 | 132.8 | 150.0 | 148.1 | 168.2 | missed |
+| stretch: PSRR at 1 MHz (dB) | at least 10 | 7.2 | 6.8 | 5.6 | 7.6 | missed |
 
-The mismatch rows give the range over 30 fixed-seed samples. The phase margin is the lower of two breaks, at FB and at the pass gate. Release overshoot, ringing, the VREF-low start-up, the FDA rows and the model's Gm are rows of the project's own. The four missed rows each had three or more recorded attempts (`doc/failures.md`), and `signoff/pending` gives each one's reason.
+The mismatch rows give the range over 30 fixed-seed samples. The phase margin is the lower of two breaks, at FB and at the pass gate. The burst, release settling, line step, release overshoot, ringing, the VREF-low start-up, the FDA rows and the model's Gm are rows of the project's own. Each missed row had three or more recorded attempts (`doc/failures.md`), and `signoff/pending` gives each one's reason. The load step also prints the time until the array carries 1 mA: 28.7, 31.3, 30.8 and 27.9 ns at the four corners, against the plan's budget of 20 ns at tt and 24 ns at the slowest corner.
 
-Each drawn block also has a row of its own, judged on its extracted layout in its own configuration (`signoff run signoff/euryldo_{ea,buf,fda}.toml`, 2026-12-24), and `doc/crossings.md` holds the same short benches at three corner crossings that CI leaves out (`make crossings`, 2026-12-24). Every one of those rows is met.
+Each drawn block also has a row of its own, judged on its extracted layout in its own configuration (`signoff run signoff/euryldo_{ea,buf,fda}.toml`). `doc/crossings.md` holds short benches at three corner crossings that CI leaves out (`make crossings`). Those were last run on 2026-12-24, before the FDA's third fast path, and were not repeated on this circuit.
 
 | Block row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| amplifier Gm at the tail current of a 20 mA load (uS) | at least 214 | 293.5 | 334.9 | 267.8 |
-| follower gate-node resistance at 1 mA, 100 kHz (ohm) | at most 9700 | 7496 | 4787 | 8351 |
-| FDA gate current at a 4 V/us droop (uA) | at least 200 | 410 | 520 | 355 |
+| amplifier Gm at the tail current of a 20 mA load (uS) | at least 214 | 267.8 | 305.9 | 243.7 |
+| follower gate-node resistance at 1 mA, 100 kHz (ohm) | at most 9700 | 7494 | 4787 | 8126 |
+| FDA gate current at a 4 V/us droop (uA) | at least 200 | 668.5 | 938.1 | 371.9 |
+
+These come from each configuration's own run of 2026-12-25, and every one is met.
 
 ## Load step
 
 ![Load step and release at tt](curve_load_step.png)
 
-Output voltage and load current for the 0 to 20 mA step and its release, 500 ns edges, 100 pF, at tt (`signoff sim load_step`, core extracted, `make curves`). The first droop is caught 30 ns into the edge, when the load has reached about 1.2 mA. The FDA's two halves then pass VOUT back and forth at about 30 MHz for 150 ns, and with the core extracted a later dip is the deepest. On release the gate can rise only as fast as the follower's 6 uA pull-up and the FDA's rising half allow, so VOUT overshoots by about 200 mV and takes 3.3 us to settle.
+Output voltage and load current for the 0 to 20 mA step and its release, 500 ns edges, 100 pF, at tt (`signoff sim load_step`, core extracted, `make curves`, 2026-12-25). The falling half fires about 20 ns into the edge, the array carries 1 mA at 29 ns, and VOUT bottoms out 133 mV down. The slope sense then ends the event, and VOUT swings back to its idle level 52 ns into the edge without passing it by more than 3 mV. While the load keeps rising, the falling half fires again about every 25 ns for the next 100 ns, so VOUT swings between 1.31 and 1.40 V (88 mV, then 38, 46 and 16 mV) before a slower sag whose deepest point (1.274 V) comes about 300 ns into the edge. We do not count these swings as settled behaviour. It is described with its waveforms in `doc/failures.md` and is still open. On release the rising half fires twice near the end of the edge, the release sink holds VOUT near 1.56 V, and VOUT then returns only at the bleed's 75 to 80 mV/us, so it takes 3.4 us to settle.
 
 ## Loop gain
 
@@ -78,7 +84,7 @@ Loop gain magnitude and phase at tt for 0, 1 and 20 mA, broken at the feedback n
 
 ![PSRR at 20 mA](curve_psrr.png)
 
-Power-supply rejection at 20 mA with 100 pF at tt, ss_cold and ff_hot (`signoff sim psrr`, core extracted, `make curves`). At ss_cold the 6 mm array is in triode with 0.3 V across it, so the supply reaches VOUT through its output conductance and the rejection at 10 kHz is 33 dB.
+Power-supply rejection at 20 mA with 100 pF at tt, ss_cold and ff_hot (`signoff sim psrr`, core extracted, `make curves`, 2026-12-25). At ss_cold the 6 mm array is in triode with 0.3 V across it, so the low-frequency rejection flattens at 45 dB, and 42.4 dB remain at 10 kHz. A 3 pF capacitor from VIN into the amplifier's pull-up mirror makes the gate follow VIN, and the supply paths of each block are separated in `doc/failures.md` ("What the supply paths are").
 
 ## Mismatch
 
@@ -90,13 +96,13 @@ VOUT over the 30 fixed-seed mismatch samples at tt, for a 1.7 V supply with 20 m
 
 ![Start-up at 0 and 20 mA](curve_startup.png)
 
-VIN, VREF and VOUT during a 10 us ramp of VIN and VREF together, at no load and at 20 mA, at tt (`signoff sim startup`, core extracted, `make curves`).
+VIN, VREF and VOUT during a 10 us ramp of VIN and VREF together, at no load and at 20 mA, at tt (`signoff sim startup`, core extracted, `make curves`, 2026-12-25). The amplifier's detectors hold the gate at VIN until VREF passes about 0.3 V. At no load VOUT then rises at about 0.11 V/us and reaches regulation at 20.4 us, just after the plotted span. At 20 mA it is regulated by 16.5 us.
 
 ## Layout
 
 ![The amplifier, the buffer and the FDA](layout_core.png)
 
-The amplifier (87 x 102 um), the buffer (62 x 22 um) and the FDA (62 x 101 um) are drawn in Magic by `make layout`; the picture comes from `make plots`. The pass array, the divider and the bias are not drawn yet, so no figure above is of a whole extracted layout.
+The amplifier (131 x 102 um), the buffer (62 x 22 um) and the FDA (104 x 99 um) are drawn in Magic by `make layout`, and the picture comes from `make plots`. The pass array, the divider and the bias are not drawn yet, so no figure above is of a whole extracted layout.
 
 ## Real-number model
 
@@ -106,33 +112,33 @@ The amplifier (87 x 102 um), the buffer (62 x 22 um) and the FDA (62 x 101 um) a
 
 | Corner | Model undershoot (mV) | Transistor undershoot (mV) | Agreement (%) |
 |---|---|---|---|
-| tt | 185.8 | 197.9 | 6.1 |
-| ss_cold | 199.8 | 180.7 | 10.6 |
-| ss_hot | 210.5 | 219.5 | 4.1 |
-| ff_hot | 190.2 | 198.8 | 4.3 |
+| tt | 131.5 | 132.2 | 0.5 |
+| ss_cold | 152.7 | 149.9 | 1.8 |
+| ss_hot | 136.4 | 147.7 | 7.7 |
+| ff_hot | 167.1 | 168.2 | 0.7 |
 
-These come from the `model` bench in the `signoff run` above (core extracted). Its transistor run stops at 30 us with the step at 20 us, so at tt it reads 198 mV where `load_step` reads 202 mV. At ss_cold the model's C_c of 13.8 pF (high passives) slows its recovery, which is why that corner agrees least.
+These come from the `model` bench in the `signoff run` of 2026-12-25 above (core extracted). Its transistor run stops at 30 us with the step at 20 us, so its transistor figures differ from `load_step`'s by up to 0.6 mV.
 
 ![Model against transistors](curve_model_step.png)
 
-VOUT for the 0 to 20 mA step at tt, model against transistors (`signoff sim model`, core extracted, `make curves`). The model catches the first droop to within a few millivolts but does not ring, and between 100 and 400 ns it sits up to about 110 mV below the transistors, which recover faster after their burst. Use it for the depth and timing of the first droop and for slow behaviour, not for the waveform in the first 400 ns after the FDA fires.
+VOUT for the 0 to 20 mA step at tt, model against transistors (`signoff sim model`, core extracted, `make curves`, 2026-12-25). The model catches the first dip within 1 mV and fires again after it as the transistors do, with smaller swings. It reaches the later sag about 100 ns early and 20 mV shallower, and it overshoots its final level by about 13 mV near 1 us where the transistors do not. Use it for the depth and timing of the first dip and for slow behaviour, not for the swings in the first 300 ns.
 
-`model/euryldo_tb.sv` is a self-checking testbench around the model. It starts the regulator with VREF fixed and with VREF ramping with VIN, steps the load from 0 to 20 mA and back, and steps VIN between 1.8, 1.95 and 1.7 V at 20 mA. It checks the start-up time, the settled level at each load and supply, the step's settling and that every sample of VOUT is finite, and it prints the undershoot, the release overshoot and the line-step peaks. `make model-test` runs it in Icarus and in Verilator, which must print the same figures, and CI runs it. With the default (tt) parameters it prints an undershoot of 185.8 mV, a release overshoot of 197.2 mV, line-step peaks of +20.4, -34.4 and +13.7 mV, and settling of 0.74 us after the step and 3.95 us after the release.
+`model/euryldo_tb.sv` is a self-checking testbench around the model. It starts the regulator with VREF fixed and with VREF ramping with VIN, steps the load from 0 to 20 mA and back, and steps VIN between 1.8, 1.95 and 1.7 V at 20 mA. It checks the start-up time, the settled level at each load and supply, the step's settling and that every sample of VOUT is finite, and it prints the undershoot, the release overshoot and the line-step peaks. `make model-test` runs it in Icarus and in Verilator, which must print the same figures, and CI runs it. With the default parameters (the tt fit) it prints an undershoot of 126.0 mV, a release overshoot of 237.0 mV, line-step peaks of +20.3, -34.4 and +13.6 mV, and settling of 0.65 us after the step and 4.17 us after the release (`make model-test`, 2026-12-25). The model's release overshoot is well above the transistors' 160 mV. The model has no release sink, and no row compares the release, so this was not examined further.
 
 ## Long records on the model
 
-`make records` runs three records that are too long for CI, on the model with its default parameters, and again with a fitted parameter file when `MODEL_PARAMS=FILE` is given. The figures below come from one run of 2026-12-24 in Verilator, with the defaults and with the fit that the `model` bench wrote at ss_cold (core extracted).
+`make records` runs three records that are too long for CI, on the model with its default parameters, and again with a fitted parameter file when `MODEL_PARAMS=FILE` is given. The figures below come from one run of 2026-12-25 in Verilator, with the defaults and with the fit that the `model` bench wrote at ss_cold in the `signoff run` above (core extracted).
 
 | Record | Figure | Default (tt fit) | ss_cold fit |
 |---|---|---|---|
-| load pattern, 2 ms, 312 steps between 0 and 20 mA, fixed seed | worst undershoot (mV) | 175.9 | 198.9 |
-| | worst overshoot (mV) | 166.6 | 132.5 |
-| | worst error 2 us after an edge (mV) | 68.4 | 57.1 |
-| line sweep, 1.7 to 1.95 V and back in 1 ms | line regulation at 0 mA (mV/V) | 22.7 | 23.9 |
-| | line regulation at 20 mA (mV/V) | 27.6 | 27.0 |
-| load step with 50 pF | undershoot / overshoot (mV) | 196.0 / 204.5 | 196.1 / 179.3 |
-| load step with 100 pF | undershoot / overshoot (mV) | 185.8 / 197.2 | 199.1 / 166.1 |
-| load step with 150 pF | undershoot / overshoot (mV) | 183.4 / 197.0 | 202.5 / 166.5 |
-| load step with 200 pF | undershoot / overshoot (mV) | 183.0 / 195.8 | 206.1 / 165.8 |
+| load pattern, 2 ms, 312 steps between 0 and 20 mA, fixed seed | worst undershoot (mV) | 134.5 | 168.5 |
+| | worst overshoot (mV) | 196.7 | 169.8 |
+| | worst error 2 us after an edge (mV) | 84.4 | 106.7 |
+| line sweep, 1.7 to 1.95 V and back in 1 ms | line regulation at 0 mA (mV/V) | 22.7 | 2.9 |
+| | line regulation at 20 mA (mV/V) | 27.6 | 3.2 |
+| load step with 50 pF | undershoot / overshoot (mV) | 148.8 / 235.8 | 160.8 / 208.3 |
+| load step with 100 pF | undershoot / overshoot (mV) | 126.0 / 237.0 | 150.3 / 208.4 |
+| load step with 150 pF | undershoot / overshoot (mV) | 119.1 / 235.0 | 145.9 / 206.7 |
+| load step with 200 pF | undershoot / overshoot (mV) | 115.0 / 232.5 | 143.4 / 204.8 |
 
-Every load record misses the specification's 150 mV on undershoot, as the transistors do. In the load pattern the worst error 2 us after an edge is 68 mV with the defaults, far outside the 14 mV band of the settling row. That row covers the plain 0 to 20 mA step, which the testbench above shows settling in 0.74 us, so the slow edges of the pattern were not examined further. No transistor run of the line sweep was made to compare with the model's line regulation.
+The line regulation of the two sets differs by a factor of eight. The default parameters keep the amplifier and buffer of an earlier fit, and no transistor run of the line sweep was made to say which is closer. In the load pattern the worst error 2 us after an edge is 84 mV with the defaults, far outside the 14 mV band of the settling row. That row covers the plain 0 to 20 mA step, which the testbench above shows settling in 0.65 us, so the slow edges of the pattern were not examined further.

@@ -595,8 +595,11 @@ after the attempts).
    faster return at no load in the main loop, or a rising trigger that tells
    a release from a start-up, would be needed.
 
-Figures of the kept circuit, `signoff sim signoff/euryldo.toml` with
-`--schematic` at each corner (the FDA's drawn layout predates it):
+Figures of the circuit after attempt 8 (Mbf at W = 1, no release sink),
+`signoff sim signoff/euryldo.toml` with `--schematic` at each corner. The
+final circuit's figures, with the core extracted, are in the datasheet
+(`signoff run` of 2026-12-25), and the schematic figures of attempts 9 and 10
+are given with them above:
 
 | Row | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
@@ -614,11 +617,13 @@ Figures of the kept circuit, `signoff sim signoff/euryldo.toml` with
 | N1 at rest, against one sink unit at 0.5 uA (V) | 0.043 / 0.625 | 0.033 / 0.723 | 0.051 / 0.613 | 0.054 / 0.540 | |
 | startup_held at 0 mA (us) | 6.7 | 8.4 | 3.3 | 2.3 | 50 |
 
-The regulator draws 43.8 uA at tt with no load (35.1 uA before). Over 30
+The regulator draws 43.8 uA at tt with no load (35.1 uA before), of which
+the FDA takes 16.0 uA (a scratch copy of `load_step` at no load with a meter
+in the FDA's VIN, tt, schematic, Mbf at W = 0.6). Over 30
 mismatch samples (`signoff sim ... mismatch --samples 30`, schematic) VOUT
 stays within 1.373 to 1.417 V at 1.7 V and 20 mA and 1.380 to 1.426 V at
-1.95 V and no load, at ss_cold and ff_hot. The burst was not run over the
-mismatch samples. On the 0.2 mA steps at 1 mA (tt, ss_cold, ff_hot, scratch
+1.95 V and no load, at ss_cold and ff_hot. The burst over the mismatch samples
+is attempt 9. On the 0.2 mA steps at 1 mA (tt, ss_cold, ff_hot, scratch
 copies of `small_step` with N1 and N3 saved) N1 stays under 0.1 V and N3
 within 0.1 V of its rest, so neither half fires.
 
