@@ -38,7 +38,7 @@ Of the amplifier's 1244 fF of wiring, 554 fF lie from CC to OUT beside C_c's MIM
 
 The pass array, the divider and the bias are not drawn. One planted layout fault (`tests/faults/ea_pair_drain_open.patch`, in the amplifier's configuration) leaves one pair unit's drain open, and the LVS refuses it.
 
-Two planted circuit faults sit in `signoff/euryldo.toml`. `tests/faults/cf_open.patch` leaves C_f off SP in the FDA's schematic and layout alike, and `tests/faults/sensea_open.patch` wires the sense finger's drain onto VOUT, so the amplifier's tail no longer grows with the load. The first is caught by the in-circuit FDA gate current and the second by the model's Gm at 20 mA. Each is also aimed at the row that the specification names for it (undershoot and PSRR at 10 kHz), but both rows already miss without the fault, so those two entries stay listed as misses in `signoff/pending`. The specification asks for no logic, so there is no logic fault.
+Two planted circuit faults sit in `signoff/euryldo.toml`. `tests/faults/cf_open.patch` leaves C1 (the paper's C_f) off SP in the FDA's schematic and layout alike, and `tests/faults/sensea_open.patch` wires the sense finger's drain onto VOUT, so the amplifier's tail no longer grows with the load. The second is caught by the PSRR at 10 kHz (21.6 to 24.5 dB with the fault) and by the model's Gm at 20 mA (17 to 19 uS). The first is caught by the in-circuit FDA gate current, which falls to under 0.08 uA. It is also aimed at the undershoot (281 to 379 mV with the fault), but that row already misses without it, so that entry stays listed as a miss in `signoff/pending`. The specification asks for no logic, so there is no logic fault.
 
 ## Blocks
 
