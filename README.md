@@ -70,7 +70,7 @@ Two commands set up and use a fresh clone:
 
 `make review` reruns the design-review cases of `doc/design_review.rst`. `make model-test` runs the model's testbench in Icarus and Verilator (CI runs it too), `make records` the model's long records, `make crossings` the short benches at three corner crossings, and `make curves` the datasheet's curves (it installs matplotlib into `build/venv` from PyPI).
 
-The project needs `signoff`, the sign-off command installed on the machine, besides xschem, ngspice, Magic, Icarus Verilog, Verilator, GNU make, Python 3 with NumPy and the sky130A kit under `$PDK_ROOT` (`make plots` also needs a Python with the klayout module, `$PYTHON_EXE`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`; CI accepts it and prints that list. `.ci/run` is the CI script; a whole run in a fresh clone with an empty HOME took 1097 s on an 8-core machine (2026-12-24), most of it the sign-off of the whole regulator with the core extracted and its four planted faults.
+The project needs `signoff`, the sign-off command installed on the machine, besides xschem, ngspice, Magic, Icarus Verilog, Verilator, GNU make, Python 3 with NumPy and the sky130A kit under `$PDK_ROOT` (`make plots` also needs a Python with the klayout module, `$PYTHON_EXE`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`; CI accepts it and prints that list. `.ci/run` is the CI script; a whole run in a fresh clone with an empty HOME took 3565 s on an 8-core machine (2026-12-25), most of it the sign-off of the whole regulator with the core extracted and its four planted faults (the model bench alone takes about 5.5 min a corner).
 
 ## Documents
 
