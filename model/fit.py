@@ -892,7 +892,7 @@ def main():
         print("%-15s %.6g" % (name, value), file=log)
     print("follower shift at 20 mA %.4g, r_gate at 0 and 20 mA %.4g %.4g" % (shift20, r0, r20),
           file=log)
-    print("clamp closes at %.4g V of gate, where the array carries %.4g mA" %
+    print("clamp law threshold at %.4g V of gate (not the replica's level), array there %.4g mA" %
           (vdd - fda["clamp_vsg"], 1e3 * float(ekv_current(fda["clamp_vsg"], array_ispec, array_vth,
                                                             array_n, ut))), file=log)
 

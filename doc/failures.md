@@ -656,3 +656,20 @@ Still open, from the waveforms of `load_step` with the FDA's nodes saved
 
 The kill now rests near 18 uA (attempt 9), against the 10 uA that started
 into a cycle in attempt 8.
+
+## Second dip during the edge
+
+The final circuit's step at tt (`signoff sim load_step`, core extracted,
+2026-12-25, the datasheet's curve) dips to 1.268 V at 29 ns, swings back to
+1.404 V at 52 ns, dips again to 1.316 and 1.308 V as the falling half refires,
+and then sags to a second minimum of 1.274 V at 302 ns, only 6 mV above the
+first. With the FDA's nodes saved (scratch copy, schematic, tt) the falling
+half stops refiring after about 250 ns, because VOUT then falls slower than
+the 1.4 V/us of the kill. The gate then moves only with the amplifier's
+output, which falls just 0.06 V between 259 and 499 ns at tt (1.2 V/us at
+ff_hot over its whole edge), while the load still rises at 40 uA/ns.
+At ff_hot the same sag is the deepest point of the step (455 ns). It is
+counted as a failure although the burst row reads 3 mV at tt. No fix was
+tried in this work. A faster pull of OUT during the edge would address it, but
+the OUT sink was kept weak on purpose (attempt 8), because pulling OUT hard
+also pulls VOUT down through C_c.
