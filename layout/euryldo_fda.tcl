@@ -659,8 +659,9 @@ via2 $x_pb1 [middle $pbias_h]
 track $x_pb1 [middle $pbias_g] [middle $pbias_h]
 
 # Capacitors. Right of the block: Cb (two units, bottom plates on VIN)
-# with Chf and Chr under them. Below it, C1, Cf and C2 on one VOUT plate,
-# the third Cb unit, and a row of Cbf and Cbn on VSS.
+# with Chf, Chr and Chs under them, Chs as two 10 x 5 halves to fit below
+# Cb. Below it, C1, Cf and C2 on one VOUT plate, the third Cb unit, and a
+# row of Cbf and Cbn on VSS.
 set x_cap 45.6
 set y_row1 -32.1
 set y_row2 -63.7
@@ -668,6 +669,8 @@ mim 25.0 27.0 $x_cap 6.6 0
 mim 25.0 27.0 [expr {$x_cap + 28.06}] 6.6 1
 mim 5 5 46.0 0.0 0
 mim 5 5 54.06 0.0 0
+mim 10 5 62.12 0.0 1
+mim 10 5 75.18 0.0 0
 mim 12.04 30 0.0 $y_row1 1
 mim 17.07 30 15.1 $y_row1 1
 mim 17.07 30 35.23 $y_row1 0
@@ -734,8 +737,8 @@ via2 $x $bn_c
 via3 $x $bn_c
 path metal4 0.2 $x $bn_c $x_bnl $bn_c $x_bnl $y_bnb 50.0 $y_bnb 50.0 [expr {$y_row2 + 1.0}]
 
-# VSS: the Cbf and Cbn plates up the left edge to rail C, Chf and Chr
-# from rail C's right end
+# VSS: the Cbf and Cbn plates up the left edge to rail C, Chf, Chr and
+# Chs from rail C's right end
 set x_vss -1.0
 rail psd -1.3 1.0 $y_rail_c
 draw metal1 [expr {[lindex $mn3_xs end] + 0.4}] [expr {$y_rail_c - 0.3}] 45.8 [expr {$y_rail_c + 0.3}]
@@ -748,6 +751,8 @@ via1 45.5 2.2
 via2 45.5 2.2
 bridge 45.3 46.0 1.9 2.5
 bridge 52.86 54.06 1.0 4.0
+bridge 60.92 62.12 1.0 4.0
+bridge 73.98 75.18 1.0 4.0
 
 # VSS: the release rail up to rail C and onto the VSS track
 draw metal1 -1.3 $y_rail_r -0.7 $y_rail_c
@@ -777,6 +782,93 @@ path metal4 0.2 $x_hf $y_hfc 48.5 $y_hfc 48.5 4.5
 via2 $hr_b $y_hrc
 via3 $hr_b $y_hrc
 path metal4 0.2 $hr_b $y_hrc 57.0 $y_hrc 57.0 4.5
+
+# Late hold-off below rail C, right of row B: Mip, Mhs and Mkp in a well of
+# their own under a VIN rail, Min under Mip on the same gate
+set y_late 4.8
+set y_rail_late 5.9
+set x_mip 42.115
+set x_mhs [after [expr {$x_mip + 0.995}] 1 0.5]
+set x_mkp [after [expr {$x_mhs + 0.995}] 1 0.18]
+set mip_xs [row sky130_fd_pr__pfet_01v8 1 0.5 {1} [list $x_mip] [expr {$y_late - 0.5}] {{topc 0}}]
+set mhs_xs [row sky130_fd_pr__pfet_01v8 0.42 0.5 {1} [list $x_mhs] [expr {$y_late - 0.79}] {{topc 0}}]
+set mkp_xs [row sky130_fd_pr__pfet_01v8 0.42 0.18 {1} [list $x_mkp] [expr {$y_late - 0.21}] {{botc 0}}]
+columns [concat $mip_xs $mhs_xs] {- S S -} [expr {$y_late - 0.79}] $y_rail_late {}
+rail nsd 41.4 45.2 $y_rail_late
+draw nwell 41.2 [expr {$y_late - 1.5}] 45.4 [expr {$y_rail_late + 0.4}]
+
+set y_min 2.7
+set min_xs [row sky130_fd_pr__nfet_01v8 0.42 0.5 {1} [list $x_mip] $y_min {{topc 0 botc 0}}]
+columns $min_xs {- S} $y_min $y_rail_a {}
+rail psd [expr {$mk_last + 0.3}] 42.8 $y_rail_a
+
+# HF: Min's gate carried up into Mip's, one strap under Mip and Mhs
+set hf_late [contact [expr {$y_late - 0.5}] 1 -1 p]
+draw poly [expr {$x_mip - 0.25}] [expr {$y_min + 0.25}] [expr {$x_mip + 0.25}] [lindex $hf_late 1]
+strap [expr {[lindex $mip_xs 0] - 0.085}] [expr {[lindex $mhs_xs 1] + 0.085}] $hf_late
+stack $x_mip [middle $hf_late] 3
+track $x_mip [middle $hf_late] $y_hfc
+via3 $x_mip $y_hfc
+
+# HB: Min's and Mip's drains, Mkp's gate
+set hb_late [contact [expr {$y_late - 0.21}] 0.42 1 p]
+strap [expr {[lindex $mip_xs 0] - 0.085}] [expr {[lindex $mkp_xs 1] + 0.085}] $hb_late
+vbar metal1 [lindex $mip_xs 0] 0.115 $y_min [middle $hb_late]
+mcon [lindex $mip_xs 0] [middle $hb_late]
+
+# VIN from Cb's bottom plate, the nearest VIN metal. The tab leaves the
+# plate to the left, since metal3 must keep 1.2 um from Chf's plate.
+draw metal3 44.4 6.6 $x_cap 7.2
+via2 44.7 6.9
+vbar metal2 44.7 0.13 6.0 6.9
+via1 44.7 6.0
+
+# Mko and Mkd right of Mcp. Their sources go up to a VSS bar under Rb's end
+# and the tap sits at the right end, so that no VSS metal runs along N1.
+set y_k 15.2
+set y_vss_k 16.3
+set mko_xs [row sky130_fd_pr__nfet_01v8 1 0.15 {1} [list 40.44] $y_k {{topc 0}}]
+set x_mkd [after [expr {[lindex $mko_xs 1] + 0.6}] 1 2]
+set mkd_xs [row sky130_fd_pr__nfet_01v8 1 2 {1} [list $x_mkd] $y_k {{botc 0}}]
+columns [concat $mko_xs $mkd_xs] {- S S -} $y_k $y_vss_k {}
+hbar metal1 $y_vss_k 0.115 [expr {[lindex $mko_xs 1] - 0.115}] 44.65
+rail psd 43.9 44.8 14.0
+vbar metal1 44.5 0.15 $y_rail_c $y_vss_k
+
+# NBIAS: Mcp's strap on along the top of Mko to Mkd
+set nbias_k [contact $y_k 1 1 n]
+strap [expr {$x_nbias - 0.085}] [expr {[lindex $mkd_xs 1] + 0.085}] $nbias_k
+draw locali [expr {$x_nbias - 0.085}] [lindex $nbias_p 0] [expr {$x_nbias + 0.085}] [lindex $nbias_k 1]
+
+# PO: Mko's drain from the end of Mcp's source bar
+path metal1 0.115 [lindex $mcp_xs end] $y_po [lindex $mcp_xs end] 16.55 \
+    [lindex $mko_xs 0] 16.55 [lindex $mko_xs 0] $y_k
+
+# KS: Mkp's drain up to Mkd's drain and Mko's gate
+set x_ks [lindex $mkd_xs 1]
+set y_ks [expr {$y_late - 0.21}]
+set ks_pad [contact $y_k 1 -1 n]
+via1 [lindex $mkp_xs 1] $y_ks
+hbar metal2 $y_ks 0.13 $x_ks [lindex $mkp_xs 1]
+via2 $x_ks $y_ks
+track $x_ks $y_ks [middle $ks_pad]
+stack $x_ks [middle $ks_pad] 3
+strap [expr {[lindex $mko_xs 0] - 0.085}] [expr {$x_ks + 0.085}] $ks_pad
+draw metal1 [expr {$x_ks - 0.115}] [middle $ks_pad] [expr {$x_ks + 0.115}] $y_k
+
+# HS: Mhs's drain and Mkp's source, under Chf and Chr to the Chs top plates.
+# The run under the units is 0.3 um wide to keep 0.3 um from FD's wire
+# below and from the units' bottom-plate strips above.
+set x_hs [lindex $mhs_xs 1]
+draw metal1 [expr {$x_hs - 0.115}] [expr {$y_late - 0.8}] \
+    [expr {[lindex $mkp_xs 0] + 0.115}] [expr {$y_late - 0.2}]
+vbar metal1 $x_hs 0.115 0.0 [expr {$y_late - 1.0}]
+via1 $x_hs 0.0
+via2 $x_hs 0.0
+via3 $x_hs 0.0
+path metal4 0.2 $x_hs 0.0 $x_hs -0.37
+path metal4 0.15 $x_hs -0.42 74.58 -0.42 74.58 1.5
+draw metal4 73.48 1.0 75.68 4.4
 
 # Ports
 stack $x_nb [middle $nbias_b] 2

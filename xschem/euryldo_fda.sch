@@ -21,12 +21,16 @@ T {Mc and Mcr sit in wells tied to\ntheir sources, so the clamp keeps\nits headr
 T {Weak on purpose: OUT pulled hard\nalso pulls VOUT down through C_c.} 2600 120 0 0 0.2 0.2 {}
 T {hold-offs} 3350 -800 0 0 0.4 0.4 {}
 T {A falling event discharges HF; 0.5 uA\nbrings it back about 170 ns after\nthe last firing at tt, and Mkr\nholds N3 high meanwhile. HR holds the\nfalling half off through Mkf, for\nabout 50 ns after a rising event.} 3400 120 0 0 0.2 0.2 {}
-T {rise sense and path} 4500 -800 0 0 0.4 0.4 {}
-T {3 uA against the 2 uA of Mon\nkeeps the sources off at rest.} 5150 -680 0 0 0.2 0.2 {}
-T {Mp5 and Mp4 rest off, so their\nmismatch does not matter.} 5560 -680 0 0 0.2 0.2 {}
-T {release sink} 6050 -800 0 0 0.4 0.4 {}
-T {Mrm mirrors Mp3 into the Mrd diode, and Msink is ten\ntimes Mrd. Mrb (0.5 uA) holds RS low until Mp3 carries\n0.5 uA, so the sink rests off and stops with the slope,\nand Mkr holds it off with the rest of the rising half.\nAt 80 times, VOUT was held flat while the array still\nconducted, and the peak only came later.} 6100 120 0 0 0.2 0.2 {}
-T {C2 is 19 x 19, so the rising half fires earlier in a\nrelease. From 21 x 21 up it fires on the slow rise of a\nstart-up at ss_cold and 20 mA in one mismatch sample\n(seed 22), and VOUT is still low 20 us in.} 4600 120 0 0 0.2 0.2 {}
+T {rise sense and path} 5400 -800 0 0 0.4 0.4 {}
+T {3 uA against the 2 uA of Mon\nkeeps the sources off at rest.} 6050 -680 0 0 0.2 0.2 {}
+T {Mp5 and Mp4 rest off, so their\nmismatch does not matter.} 6460 -680 0 0 0.2 0.2 {}
+T {release sink} 6950 -800 0 0 0.4 0.4 {}
+T {Mrm mirrors Mp3 into the Mrd diode, and Msink is ten\ntimes Mrd. Mrb (0.5 uA) holds RS low until Mp3 carries\n0.5 uA, so the sink rests off and stops with the slope,\nand Mkr holds it off with the rest of the rising half.\nAt 80 times, VOUT was held flat while the array still\nconducted, and the peak only came later.} 7000 120 0 0 0.2 0.2 {}
+T {C2 is 19 x 19, so the rising half fires earlier in a\nrelease. From 21 x 21 up it fires on the slow rise of a\nstart-up at ss_cold and 20 mA in one mismatch sample\n(seed 22), and VOUT is still low 20 us in.} 5500 120 0 0 0.2 0.2 {}
+T {late hold-off} 4450 -800 0 0 0.4 0.4 {}
+T {Every falling event sets HS. Once HF has\nrecovered past HB's threshold, about 100 ns\nafter the last firing, Mkp passes HS to KS\nand Mko takes Mo's current off PO until Mkd\nhas drained HS, about 0.5 us later.} 4450 120 0 0 0.2 0.2 {}
+T {Refires during a load ramp come within\n70 ns, while HF is still low. Later ones\nfought a main loop that was turning the\narray off at a light load, and ran on as\na relaxation cycle.} 4450 280 0 0 0.2 0.2 {}
+T {Weak, so HB is up before\nHS is in an event.} 4770 -640 0 0 0.2 0.2 {}
 N 120 -550 120 -580 {lab=VIN}
 N 80 -550 60 -550 {lab=B}
 N 60 -550 60 -500 {lab=B}
@@ -163,56 +167,56 @@ N 4280 0 4260 0 {lab=HR}
 N 4320 -30 4320 -50 {lab=N1}
 N 4320 30 4320 50 {lab=VSS}
 N 4320 50 4320 300 {lab=VSS}
-N 4620 -550 4620 -580 {lab=VIN}
-N 4580 -550 4560 -550 {lab=PBIAS}
-N 4620 -520 4620 -500 {lab=BN}
-N 4620 -580 4620 -600 {lab=VIN}
-N 4620 -600 4620 -700 {lab=VIN}
-N 4620 0 4620 30 {lab=VSS}
-N 4580 0 4560 0 {lab=BN}
-N 4560 0 4560 -50 {lab=BN}
-N 4560 -50 4620 -50 {lab=BN}
-N 4620 -50 4620 -30 {lab=BN}
-N 4620 -50 4620 -70 {lab=BN}
-N 4620 30 4620 50 {lab=VSS}
-N 4620 50 4620 300 {lab=VSS}
-N 4800 -30 4800 -50 {lab=BN}
-N 4800 30 4800 50 {lab=VSS}
-N 4800 50 4800 300 {lab=VSS}
-N 4800 -330 4800 -350 {lab=SN}
-N 4800 -270 4800 -250 {lab=BN}
-N 4780 -300 4760 -300 {lab=VSS}
-N 4760 -300 4760 300 {lab=VSS}
-N 5000 -330 5000 -350 {lab=SN}
-N 5000 -270 5000 -250 {lab=VOUT}
-N 5220 0 5220 30 {lab=VSS}
-N 5180 0 5160 0 {lab=SN}
-N 5220 -30 5220 -50 {lab=N3}
-N 5220 30 5220 50 {lab=VSS}
-N 5220 50 5220 300 {lab=VSS}
-N 5220 -550 5220 -580 {lab=VIN}
-N 5180 -550 5160 -550 {lab=PBIAS}
-N 5220 -520 5220 -500 {lab=N3}
-N 5220 -580 5220 -600 {lab=VIN}
-N 5220 -600 5220 -700 {lab=VIN}
-N 5420 -550 5420 -580 {lab=VIN}
-N 5380 -550 5360 -550 {lab=N3}
-N 5360 -550 5360 -500 {lab=N3}
-N 5360 -500 5420 -500 {lab=N3}
-N 5420 -500 5420 -520 {lab=N3}
-N 5420 -500 5420 -480 {lab=N3}
-N 5420 -580 5420 -600 {lab=VIN}
-N 5420 -600 5420 -700 {lab=VIN}
-N 5620 -550 5620 -580 {lab=VIN}
-N 5580 -550 5560 -550 {lab=N3}
-N 5620 -520 5620 -500 {lab=GATE}
-N 5620 -580 5620 -600 {lab=VIN}
-N 5620 -600 5620 -700 {lab=VIN}
-N 5820 -550 5820 -580 {lab=VIN}
-N 5780 -550 5760 -550 {lab=N3}
-N 5820 -520 5820 -500 {lab=OUT}
-N 5820 -580 5820 -600 {lab=VIN}
-N 5820 -600 5820 -700 {lab=VIN}
+N 5520 -550 5520 -580 {lab=VIN}
+N 5480 -550 5460 -550 {lab=PBIAS}
+N 5520 -520 5520 -500 {lab=BN}
+N 5520 -580 5520 -600 {lab=VIN}
+N 5520 -600 5520 -700 {lab=VIN}
+N 5520 0 5520 30 {lab=VSS}
+N 5480 0 5460 0 {lab=BN}
+N 5460 0 5460 -50 {lab=BN}
+N 5460 -50 5520 -50 {lab=BN}
+N 5520 -50 5520 -30 {lab=BN}
+N 5520 -50 5520 -70 {lab=BN}
+N 5520 30 5520 50 {lab=VSS}
+N 5520 50 5520 300 {lab=VSS}
+N 5700 -30 5700 -50 {lab=BN}
+N 5700 30 5700 50 {lab=VSS}
+N 5700 50 5700 300 {lab=VSS}
+N 5700 -330 5700 -350 {lab=SN}
+N 5700 -270 5700 -250 {lab=BN}
+N 5680 -300 5660 -300 {lab=VSS}
+N 5660 -300 5660 300 {lab=VSS}
+N 5900 -330 5900 -350 {lab=SN}
+N 5900 -270 5900 -250 {lab=VOUT}
+N 6120 0 6120 30 {lab=VSS}
+N 6080 0 6060 0 {lab=SN}
+N 6120 -30 6120 -50 {lab=N3}
+N 6120 30 6120 50 {lab=VSS}
+N 6120 50 6120 300 {lab=VSS}
+N 6120 -550 6120 -580 {lab=VIN}
+N 6080 -550 6060 -550 {lab=PBIAS}
+N 6120 -520 6120 -500 {lab=N3}
+N 6120 -580 6120 -600 {lab=VIN}
+N 6120 -600 6120 -700 {lab=VIN}
+N 6320 -550 6320 -580 {lab=VIN}
+N 6280 -550 6260 -550 {lab=N3}
+N 6260 -550 6260 -500 {lab=N3}
+N 6260 -500 6320 -500 {lab=N3}
+N 6320 -500 6320 -520 {lab=N3}
+N 6320 -500 6320 -480 {lab=N3}
+N 6320 -580 6320 -600 {lab=VIN}
+N 6320 -600 6320 -700 {lab=VIN}
+N 6520 -550 6520 -580 {lab=VIN}
+N 6480 -550 6460 -550 {lab=N3}
+N 6520 -520 6520 -500 {lab=GATE}
+N 6520 -580 6520 -600 {lab=VIN}
+N 6520 -600 6520 -700 {lab=VIN}
+N 6720 -550 6720 -580 {lab=VIN}
+N 6680 -550 6660 -550 {lab=N3}
+N 6720 -520 6720 -500 {lab=OUT}
+N 6720 -580 6720 -600 {lab=VIN}
+N 6720 -600 6720 -700 {lab=VIN}
 N -100 -700 120 -700 {lab=VIN}
 N 120 -700 620 -700 {lab=VIN}
 N 620 -700 1020 -700 {lab=VIN}
@@ -220,11 +224,13 @@ N 1020 -700 2970 -700 {lab=VIN}
 N 2970 -700 3470 -700 {lab=VIN}
 N 3470 -700 3770 -700 {lab=VIN}
 N 3770 -700 3970 -700 {lab=VIN}
-N 3970 -700 4620 -700 {lab=VIN}
-N 4620 -700 5220 -700 {lab=VIN}
-N 5220 -700 5420 -700 {lab=VIN}
-N 5420 -700 5620 -700 {lab=VIN}
-N 5620 -700 5820 -700 {lab=VIN}
+N 3970 -700 4550 -700 {lab=VIN}
+N 4550 -700 4750 -700 {lab=VIN}
+N 4750 -700 5520 -700 {lab=VIN}
+N 5520 -700 6120 -700 {lab=VIN}
+N 6120 -700 6320 -700 {lab=VIN}
+N 6320 -700 6520 -700 {lab=VIN}
+N 6520 -700 6720 -700 {lab=VIN}
 N -100 300 120 300 {lab=VSS}
 N 120 300 260 300 {lab=VSS}
 N 260 300 1020 300 {lab=VSS}
@@ -240,10 +246,38 @@ N 3470 300 3600 300 {lab=VSS}
 N 3600 300 3970 300 {lab=VSS}
 N 3970 300 4100 300 {lab=VSS}
 N 4100 300 4320 300 {lab=VSS}
-N 4320 300 4620 300 {lab=VSS}
-N 4620 300 4760 300 {lab=VSS}
-N 4760 300 4800 300 {lab=VSS}
-N 4800 300 5220 300 {lab=VSS}
+N 4320 300 4550 300 {lab=VSS}
+N 4550 300 4750 300 {lab=VSS}
+N 4750 300 4950 300 {lab=VSS}
+N 4950 300 5150 300 {lab=VSS}
+N 5150 300 5520 300 {lab=VSS}
+N 5520 300 5660 300 {lab=VSS}
+N 5660 300 5700 300 {lab=VSS}
+N 5700 300 6120 300 {lab=VSS}
+N 4550 -550 4550 -580 {lab=VIN}
+N 4550 -580 4550 -700 {lab=VIN}
+N 4510 -550 4490 -550 {lab=HF}
+N 4550 -520 4550 -30 {lab=HB}
+N 4510 0 4490 0 {lab=HF}
+N 4550 0 4550 30 {lab=VSS}
+N 4550 30 4550 300 {lab=VSS}
+N 4750 -550 4750 -580 {lab=VIN}
+N 4750 -580 4750 -700 {lab=VIN}
+N 4710 -550 4690 -550 {lab=HF}
+N 4750 -520 4750 -500 {lab=HS}
+N 4750 -30 4750 -50 {lab=HS}
+N 4750 30 4750 300 {lab=VSS}
+N 4950 -330 4950 -350 {lab=HS}
+N 4910 -300 4890 -300 {lab=HB}
+N 4950 -300 4970 -300 {lab=VIN}
+N 4950 -270 4950 -30 {lab=KS}
+N 4910 0 4890 0 {lab=NBIAS}
+N 4950 0 4950 30 {lab=VSS}
+N 4950 30 4950 300 {lab=VSS}
+N 5110 0 5090 0 {lab=KS}
+N 5150 -30 5150 -50 {lab=PO}
+N 5150 0 5150 30 {lab=VSS}
+N 5150 30 5150 300 {lab=VSS}
 C {iopin.sym} -300 -650 0 1 {name=p1 lab=VIN}
 C {iopin.sym} -300 -570 0 1 {name=p2 lab=VSS}
 C {iopin.sym} -300 -490 0 1 {name=p3 lab=VOUT}
@@ -336,64 +370,84 @@ C {lab_pin.sym} 4100 -50 0 0 {name=l54 lab=HR}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 0 0 0 {name=Mkf W=1 L=0.18 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4260 0 0 0 {name=l55 lab=HR}
 C {lab_pin.sym} 4320 -50 0 0 {name=l56 lab=N1}
-C {sky130_fd_pr/pfet_01v8.sym} 4600 -550 0 0 {name=Mbp W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4560 -550 0 0 {name=l57 lab=PBIAS}
-C {lab_pin.sym} 4620 -500 0 0 {name=l58 lab=BN}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 0 0 0 {name=Mnr W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4620 -70 0 0 {name=l59 lab=BN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 0 0 0 {name=Cbn W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4800 -50 0 0 {name=l60 lab=BN}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4800 -300 0 0 {name=Rn L=60 mult=1 model=res_high_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 4800 -350 0 0 {name=l61 lab=SN}
-C {lab_pin.sym} 4800 -250 0 0 {name=l62 lab=BN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 -300 0 0 {name=C2 W=19 L=19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 5000 -350 0 0 {name=l63 lab=SN}
-C {lab_pin.sym} 5000 -250 0 0 {name=l64 lab=VOUT}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 0 0 0 {name=Mon[3:0] W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5160 0 0 0 {name=l65 lab=SN}
-C {lab_pin.sym} 5220 -50 0 0 {name=l66 lab=N3}
-C {sky130_fd_pr/pfet_01v8.sym} 5200 -550 0 0 {name=Mpsub[5:0] W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5160 -550 0 0 {name=l67 lab=PBIAS}
-C {lab_pin.sym} 5220 -500 0 0 {name=l68 lab=N3}
-C {sky130_fd_pr/pfet_01v8.sym} 5400 -550 0 0 {name=Mp3 W=1 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5420 -480 0 0 {name=l69 lab=N3}
-C {sky130_fd_pr/pfet_01v8.sym} 5600 -550 0 0 {name=Mp5 W=1 L=0.18 nf=1 mult=24 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5560 -550 0 0 {name=l70 lab=N3}
-C {lab_pin.sym} 5620 -500 0 0 {name=l71 lab=GATE}
-C {sky130_fd_pr/pfet_01v8.sym} 5800 -550 0 0 {name=Mp4 W=1 L=0.18 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5760 -550 0 0 {name=l72 lab=N3}
-C {lab_pin.sym} 5820 -500 0 0 {name=l73 lab=OUT}
+C {sky130_fd_pr/pfet_01v8.sym} 5500 -550 0 0 {name=Mbp W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5460 -550 0 0 {name=l57 lab=PBIAS}
+C {lab_pin.sym} 5520 -500 0 0 {name=l58 lab=BN}
+C {sky130_fd_pr/nfet_01v8.sym} 5500 0 0 0 {name=Mnr W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5520 -70 0 0 {name=l59 lab=BN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5700 0 0 0 {name=Cbn W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 5700 -50 0 0 {name=l60 lab=BN}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5700 -300 0 0 {name=Rn L=60 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 5700 -350 0 0 {name=l61 lab=SN}
+C {lab_pin.sym} 5700 -250 0 0 {name=l62 lab=BN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5900 -300 0 0 {name=C2 W=19 L=19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 5900 -350 0 0 {name=l63 lab=SN}
+C {lab_pin.sym} 5900 -250 0 0 {name=l64 lab=VOUT}
+C {sky130_fd_pr/nfet_01v8.sym} 6100 0 0 0 {name=Mon[3:0] W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6060 0 0 0 {name=l65 lab=SN}
+C {lab_pin.sym} 6120 -50 0 0 {name=l66 lab=N3}
+C {sky130_fd_pr/pfet_01v8.sym} 6100 -550 0 0 {name=Mpsub[5:0] W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6060 -550 0 0 {name=l67 lab=PBIAS}
+C {lab_pin.sym} 6120 -500 0 0 {name=l68 lab=N3}
+C {sky130_fd_pr/pfet_01v8.sym} 6300 -550 0 0 {name=Mp3 W=1 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6320 -480 0 0 {name=l69 lab=N3}
+C {sky130_fd_pr/pfet_01v8.sym} 6500 -550 0 0 {name=Mp5 W=1 L=0.18 nf=1 mult=24 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6460 -550 0 0 {name=l70 lab=N3}
+C {lab_pin.sym} 6520 -500 0 0 {name=l71 lab=GATE}
+C {sky130_fd_pr/pfet_01v8.sym} 6700 -550 0 0 {name=Mp4 W=1 L=0.18 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6660 -550 0 0 {name=l72 lab=N3}
+C {lab_pin.sym} 6720 -500 0 0 {name=l73 lab=OUT}
 C {lab_pin.sym} -100 -700 0 0 {name=l74 lab=VIN}
 C {lab_pin.sym} -100 300 0 0 {name=l75 lab=VSS}
-N 6140 -550 6140 -580 {lab=VIN}
-N 6100 -550 6080 -550 {lab=N3}
-N 6140 -520 6140 -500 {lab=RS}
-N 6140 -580 6140 -700 {lab=VIN}
-N 6140 0 6140 30 {lab=VSS}
-N 6140 30 6140 300 {lab=VSS}
-N 6100 0 6080 0 {lab=RS}
-N 6080 0 6080 -50 {lab=RS}
-N 6080 -50 6140 -50 {lab=RS}
-N 6140 -50 6140 -30 {lab=RS}
-N 6140 -50 6140 -70 {lab=RS}
-N 6340 0 6340 30 {lab=VSS}
-N 6340 30 6340 300 {lab=VSS}
-N 6300 0 6280 0 {lab=NBIAS}
-N 6340 -30 6340 -50 {lab=RS}
-N 6580 0 6580 30 {lab=VSS}
-N 6580 30 6580 300 {lab=VSS}
-N 6540 0 6520 0 {lab=RS}
-N 6580 -30 6580 -50 {lab=VOUT}
-N 5820 -700 6140 -700 {lab=VIN}
-N 5220 300 6580 300 {lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 6120 -550 0 0 {name=Mrm W=1 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6080 -550 0 0 {name=lr1 lab=N3}
-C {lab_pin.sym} 6140 -500 0 0 {name=lr2 lab=RS}
-C {lab_pin.sym} 6140 -70 0 0 {name=lr3 lab=RS}
-C {sky130_fd_pr/nfet_01v8.sym} 6120 0 0 0 {name=Mrd W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6280 0 0 0 {name=lr4 lab=NBIAS}
-C {lab_pin.sym} 6340 -50 0 0 {name=lr5 lab=RS}
-C {sky130_fd_pr/nfet_01v8.sym} 6320 0 0 0 {name=Mrb W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6520 0 0 0 {name=lr6 lab=RS}
-C {lab_pin.sym} 6580 -50 0 0 {name=lr7 lab=VOUT}
-C {sky130_fd_pr/nfet_01v8.sym} 6560 0 0 0 {name=Msink W=1 L=0.15 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
+N 7040 -550 7040 -580 {lab=VIN}
+N 7000 -550 6980 -550 {lab=N3}
+N 7040 -520 7040 -500 {lab=RS}
+N 7040 -580 7040 -700 {lab=VIN}
+N 7040 0 7040 30 {lab=VSS}
+N 7040 30 7040 300 {lab=VSS}
+N 7000 0 6980 0 {lab=RS}
+N 6980 0 6980 -50 {lab=RS}
+N 6980 -50 7040 -50 {lab=RS}
+N 7040 -50 7040 -30 {lab=RS}
+N 7040 -50 7040 -70 {lab=RS}
+N 7240 0 7240 30 {lab=VSS}
+N 7240 30 7240 300 {lab=VSS}
+N 7200 0 7180 0 {lab=NBIAS}
+N 7240 -30 7240 -50 {lab=RS}
+N 7480 0 7480 30 {lab=VSS}
+N 7480 30 7480 300 {lab=VSS}
+N 7440 0 7420 0 {lab=RS}
+N 7480 -30 7480 -50 {lab=VOUT}
+N 6720 -700 7040 -700 {lab=VIN}
+N 6120 300 7480 300 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 7020 -550 0 0 {name=Mrm W=1 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6980 -550 0 0 {name=lr1 lab=N3}
+C {lab_pin.sym} 7040 -500 0 0 {name=lr2 lab=RS}
+C {lab_pin.sym} 7040 -70 0 0 {name=lr3 lab=RS}
+C {sky130_fd_pr/nfet_01v8.sym} 7020 0 0 0 {name=Mrd W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7180 0 0 0 {name=lr4 lab=NBIAS}
+C {lab_pin.sym} 7240 -50 0 0 {name=lr5 lab=RS}
+C {sky130_fd_pr/nfet_01v8.sym} 7220 0 0 0 {name=Mrb W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7420 0 0 0 {name=lr6 lab=RS}
+C {lab_pin.sym} 7480 -50 0 0 {name=lr7 lab=VOUT}
+C {sky130_fd_pr/nfet_01v8.sym} 7460 0 0 0 {name=Msink W=1 L=0.15 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4530 -550 0 0 {name=Mip W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4490 -550 0 0 {name=lh1 lab=HF}
+C {sky130_fd_pr/nfet_01v8.sym} 4530 0 0 0 {name=Min W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4490 0 0 0 {name=lh2 lab=HF}
+C {lab_pin.sym} 4550 -300 0 1 {name=lh3 lab=HB}
+C {sky130_fd_pr/pfet_01v8.sym} 4730 -550 0 0 {name=Mhs W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4690 -550 0 0 {name=lh4 lab=HF}
+C {lab_pin.sym} 4750 -500 0 0 {name=lh5 lab=HS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4750 0 0 0 {name=Chs W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4750 -50 0 0 {name=lh6 lab=HS}
+C {sky130_fd_pr/pfet_01v8.sym} 4930 -300 0 0 {name=Mkp W=0.42 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4950 -350 0 0 {name=lh7 lab=HS}
+C {lab_pin.sym} 4890 -300 0 0 {name=lh8 lab=HB}
+C {lab_pin.sym} 4970 -300 0 1 {name=lh9 lab=VIN}
+C {lab_pin.sym} 4950 -150 0 1 {name=lh10 lab=KS}
+C {sky130_fd_pr/nfet_01v8.sym} 4930 0 0 0 {name=Mkd W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4890 0 0 0 {name=lh11 lab=NBIAS}
+C {sky130_fd_pr/nfet_01v8.sym} 5130 0 0 0 {name=Mko W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5090 0 0 0 {name=lh12 lab=KS}
+C {lab_pin.sym} 5150 -50 0 0 {name=lh13 lab=PO}
