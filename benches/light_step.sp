@@ -20,10 +20,13 @@ tran 2n 80u 0 2n
 meas tran vhi max v(vout) from=75u to=80u
 meas tran vlo min v(vout) from=75u to=80u
 meas tran vend avg v(vout) from=75u to=80u
+meas tran vdip min v(vout) from=20u to=30u
 let err = 1000*max(abs(vhi - 1.4), abs(vlo - 1.4))
 let swing = 1000*(vhi - vlo)
+let dip = 1000*(1.4 - vdip)
 echo "light_err_mv = $&err"
 echo "light_swing_mv = $&swing"
 echo "light_vout_v = $&vend"
+echo "light_dip_mv = $&dip"
 .endc
 .end

@@ -75,6 +75,12 @@ module euryldo #(
   real rise_hold = 1.443e-07;     // rising half held off after the falling half fired (s)
   real fall_hold = 5.17e-08;      // falling half held off after the rising half fired (s)
 
+  // Late hold-off: a falling event that is not followed by another within
+  // late_start holds the falling half off for late_hold. Both defaults come
+  // from the tt fit with every block from its schematic.
+  real late_start = 1.4e-07;      // quiet time after a falling event before the hold starts (s)
+  real late_hold = 3.85e-07;      // length of the hold (s)
+
   // Divider, bleed and supply detection
   real fb_ratio = 0.428571;     // FB / VOUT
   real i_bleed = 1.704e-05;     // divider and bleed current from VOUT (A)
@@ -91,6 +97,8 @@ module euryldo #(
   real sp_drop = 0.0, b_drop = 0.0, fd_drop = 0.0, n1 = 0.0, vc_shift = 0.0, rise_sense = 0.0;
   real gate_before = 0.0;
   real fall_wait = 0.0, rise_wait = 0.0;
+  real fall_quiet = 0.0, late_wait = 0.0;
+  bit late_armed = 0;
   real slope = 0.0;
 
   // Inverse capacitance matrix of the three nodes
@@ -184,6 +192,8 @@ module euryldo #(
     void'($value$plusargs("fall_out=%f", fall_out));
     void'($value$plusargs("rise_hold=%f", rise_hold));
     void'($value$plusargs("fall_hold=%f", fall_hold));
+    void'($value$plusargs("late_start=%f", late_start));
+    void'($value$plusargs("late_hold=%f", late_hold));
     void'($value$plusargs("rise_threshold=%f", rise_threshold));
     void'($value$plusargs("rise_knee=%f", rise_knee));
     void'($value$plusargs("rise_scale=%f", rise_scale));
@@ -251,8 +261,9 @@ module euryldo #(
     fd_drop += (-slope * kill_tau - fd_drop) * (1.0 - $exp(-dt / kill_tau));
     rise_sense += (slope - rise_sense) * (1.0 - $exp(-dt / rise_tau));
 
-    // falling half: N1 charged by Mo against Mk and Msub, held low by the hold-off
-    n1 = (fall_wait > 0.0) ? 0.0 : clamp(n1 + n1_excess(sp_drop, fd_drop) * dt / fall_fill, 0.0, 1.0);
+    // falling half: N1 charged by Mo against Mk and Msub, held low by the hold-offs
+    n1 = (fall_wait > 0.0 || late_wait > 0.0) ? 0.0
+       : clamp(n1 + n1_excess(sp_drop, fd_drop) * dt / fall_fill, 0.0, 1.0);
     fall_on = enable * n1;
     vc_shift = (vc_shift + clamp_follow * (v_gate - gate_before)) * $exp(-dt / clamp_tau);
     gate_before = v_gate;
@@ -266,6 +277,20 @@ module euryldo #(
     // hold-offs, restarted while the other half is on
     fall_wait = (i_rise > FIRED * rise_max) ? fall_hold : ((fall_wait > dt) ? fall_wait - dt : 0.0);
     rise_wait = (fall_on > FIRED) ? rise_hold : ((rise_wait > dt) ? rise_wait - dt : 0.0);
+
+    // late hold-off, armed by every falling event and started once the
+    // falling half has been quiet for late_start
+    late_wait = (late_wait > dt) ? late_wait - dt : 0.0;
+    if (fall_on > FIRED) begin
+      fall_quiet = 0.0;
+      late_armed = 1;
+    end else begin
+      fall_quiet += dt;
+    end
+    if (late_armed && fall_quiet >= late_start) begin
+      late_wait = late_hold;
+      late_armed = 0;
+    end
 
     // currents into the three nodes
     i_a = i_amp + rise_share * i_rise - fall_out * fall_on * clamp(v_amp / out_knee, 0.0, 1.0);

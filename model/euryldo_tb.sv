@@ -371,6 +371,25 @@ module euryldo_tb;
     line_edge(1.95, "1v80_to_1v95", "20ma_1v95", level);
     line_edge(1.7, "1v95_to_1v70", "20ma_1v70", level);
     line_edge(1.8, "1v70_to_1v80", "20ma_1v80", level);
+
+    // light loads, where a falling event overshoots the array
+    ramp(vin, 0.0, 500);
+    hold(20_000);
+    light_edge(0.0002, "light_0p2ma");
+    light_edge(0.0005, "light_0p5ma");
+  endtask
+
+  // Load edge from no load in 500 ns, 55 us at the load, then back to no
+  // load. The last 5 us must lie in the window of the main function.
+  task automatic light_edge(input real load, input string name);
+    real error;
+    open_window();
+    ramp(vin, load, 500);
+    hold(55_000);
+    error = higher(highest(length - 5000, length - 1) - TARGET, TARGET - lowest(length - 5000, length - 1));
+    judge(name, error <= 0.042, $sformatf("%.1f mV", error * 1e3));
+    ramp(vin, 0.0, 500);
+    hold(20_000);
   endtask
 
   // Supply edge in 1 us, then 19 us at the new supply. The peak is signed,
