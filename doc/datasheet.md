@@ -106,9 +106,9 @@ The amplifier (131 x 102 um), the buffer (62 x 22 um) and the FDA (104 x 99 um) 
 
 ## Real-number model
 
-`model/euryldo.sv` is a real-number SystemVerilog model for chip simulations. Its ports are `vin`, `vref` and `iload` (inputs) and `vout` (output), all `real`, in volts and amperes. It integrates three nodes on a fixed 0.1 ns step: the amplifier's output on C_c, the pass gate on its own capacitance and on the 3 pF Miller capacitor, and VOUT on the load capacitance. Each node takes an exponential step towards its own conductance, and the three are coupled through the inverse of their capacitance matrix. The amplifier's Gm follows its tail current, which grows with the array's current through the sense finger, and its output current is limited by a tanh. The follower is a resistance to the gate that sources at most its pull-up current, the array follows an EKV law in Vsg, and the FDA's rising half passes a current that grows exponentially with the lagged output slope above a threshold. The falling half follows the schematic's own equations. The slow sense is the drop of SP below its rest level, which C1 couples from VOUT while Rb relaxes it towards B, and B itself sags and recovers through its replica. Mo on that drop pulls N1 up against Mk and Msub, Mk is turned off by the fast sense (the drop of FD below BF), and N1 integrates the difference, so an event starts once the slow sense outruns the pull-down and ends once VOUT stops falling and Mk returns. With N1 high the sinks pass what the clamp allows, an EKV law of the gate level that closes near the replica finger's Vsg and that reaches a fast gate swing a few nanoseconds late. Each half is held off for a fixed time after the other fired.
+`model/euryldo.sv` is a real-number SystemVerilog model for chip simulations. Its ports are `vin`, `vref` and `iload` (inputs) and `vout` (output), all `real`, in volts and amperes. It integrates three nodes on a fixed 0.1 ns step: the amplifier's output on C_c, the pass gate on its own capacitance and on the 3 pF Miller capacitor, and VOUT on the load capacitance. Each node takes an exponential step towards its own conductance, and the three are coupled through the inverse of their capacitance matrix. The amplifier's Gm follows its tail current, which grows with the array's current through the sense finger, and its output current is limited by a tanh. The follower is a resistance to the gate that sources at most its pull-up current, the array follows an EKV law in Vsg, and the FDA's rising half passes a current that grows exponentially with the lagged output slope above a threshold. The falling half follows the schematic's own equations. The slow sense is the drop of SP below its rest level, which C1 couples from VOUT while Rb relaxes it towards B, and B itself sags and recovers through its replica. Mo on that drop pulls N1 up against Mk and Msub, Mk is turned off by the fast sense (the drop of FD below BF), and N1 integrates the difference, so an event starts once the slow sense outruns the pull-down and ends once VOUT stops falling and Mk returns. With N1 high the sinks pass what the clamp allows, an EKV law of the gate level that closes near the replica finger's Vsg and that reaches a fast gate swing a few nanoseconds late. Each half is held off for a fixed time after the other fired, and a falling event that is not followed by another within the late hold-off's start holds the falling half off for the hold's length.
 
-`model/fit.py` takes every parameter from ngspice runs of the blocks at the corner being judged: the amplifier's Gm, output conductance and largest output current at seven tail currents, the array's current and sense current against Vsg, its gate capacitances, the divider, the bias start-up, the follower's level shift, gate-node resistance and current limits, the FDA driven along droops, rises and a replay of the transistors' own load step (for the falling half's on-times, the rising half and the hold-offs), and the FDA with N1 held high by a steady fall while its gate is swept slowly and pulled down fast (for the clamp and the OUT sink). The FDA's time constants (Rb with C1 and Cb, the replica's recovery, Rf with Cf) and Msub's share of the pull-down are set from the schematic's design values rather than fitted. It runs as the `model` bench of `signoff/euryldo.toml`, which also simulates the whole regulator on the same step and compares the two undershoots. The defaults in the model are its tt fit with the amplifier and buffer extracted and the FDA from its schematic. Any other fit is given as plusargs, which `fit.py` writes to `model.plusargs` in its run folder.
+`model/fit.py` takes every parameter from ngspice runs of the blocks at the corner being judged: the amplifier's Gm, output conductance and largest output current at seven tail currents, the array's current and sense current against Vsg, its gate capacitances, the divider, the bias start-up, the follower's level shift, gate-node resistance and current limits, the FDA driven along droops, rises and a replay of the transistors' own load step (for the falling half's on-times, the rising half and the hold-offs), the FDA driven along two staircases of 60 mV falls, one with quiet gaps growing from 40 to 240 ns and one with probes every 150 ns after a single event (for the start and length of the late hold-off), and the FDA with N1 held high by a steady fall while its gate is swept slowly and pulled down fast (for the clamp and the OUT sink). The FDA's time constants (Rb with C1 and Cb, the replica's recovery, Rf with Cf) and Msub's share of the pull-down are set from the schematic's design values rather than fitted. It runs as the `model` bench of `signoff/euryldo.toml`, which also simulates the whole regulator on the same step and compares the two undershoots. The defaults in the model are its tt fit with the amplifier and buffer extracted and the FDA from its schematic. Any other fit is given as plusargs, which `fit.py` writes to `model.plusargs` in its run folder.
 
 | Corner | Model undershoot (mV) | Transistor undershoot (mV) | Agreement (%) |
 |---|---|---|---|

@@ -673,3 +673,65 @@ counted as a failure although the burst row reads 3 mV at tt. No fix was
 tried in this work. A faster pull of OUT during the edge would address it, but
 the OUT sink was kept weak on purpose (attempt 8), because pulling OUT hard
 also pulls VOUT down through C_c.
+
+## Relaxation cycle at a light load
+
+A load brought from 0 to 0.2 or 0.5 mA in 500 ns and then held left VOUT in
+a lasting cycle near 6 MHz at tt and ff_hot, between 1.32 and 1.53 V at tt and
+near 1.85 V at ff_hot (`light_step`, core extracted). With the FDA's nodes
+saved (scratch copies of `light_step`, schematic, tt at 0.2 mA and ff_hot at
+0.5 mA) the first event pulls the gate to the clamp, where the array carries
+1.5 to 3 mA, several times the load. VOUT jumps 60 to 160 mV, OUT rides up
+with it through C_c, and the follower is cut off, so the gate rises only at
+the buffer's pull-up current. Once the array falls below the load, VOUT falls
+faster than the kill (0.2 mA alone discharges 100 pF at 2 V/us) and the
+falling half fires again, 170 to 260 ns after the last firing and whatever
+VOUT's level. Each event also pulls OUT down through Mn3, so the amplifier's
+own correction is undone. On the schematic the same cycle ran at tt and
+0.2 mA, ff_hot and 0.5 mA and ss_hot and 0.2 mA, and bursts of 9 to 51
+firings over 1.8 to 7.4 us followed steps to 0.5 to 2 mA at tt, ss_hot and
+ff_hot before they died out.
+
+The refires of a heavy load step come within 70 ns of the last firing, while
+HF is still under 0.6 V (the four corners, schematic), and those of a cycle
+or a burst came 80 to 290 ns after it. The runs below are scratch copies of
+the schematic netlists with `light_step` at 0.2, 0.5, 1 and 2 mA and
+`load_step`, at the four corners.
+
+1. A qualifier from OUT (a PMOS from OUT onto HR, gated by the replica bias
+   B, tripping within about 60 mV of VIN). The cycle went on at tt and 0.2 mA
+   (VOUT 1.71 V) and at ff_hot and 0.5 mA (1.66 V), because OUT rides VOUT
+   through C_c and reaches VIN only at ff_hot.
+2. Mn3 taken out, to keep the events off the amplifier's output: the cycle
+   went on, and the undershoot grew to 219 to 282 mV.
+3. A hold-off of the falling half that starts once HF is past an NMOS
+   threshold and lasts about 1.4 us, with its kill on N1: no cycle, but the
+   kill's drain on N1 cost 1 to 2 mV of undershoot. With the kill on PO, which
+   takes Mo's current away instead, the undershoot was unchanged.
+4. The same, started at two NMOS thresholds of HF: it held off every refire
+   at ff_hot but let refires 180 to 290 ns after the last firing through at
+   ss_hot (seven firings at 0.5 mA), so the process moved the border.
+5. The hold acting only on the clamp (VC pulled to VIN), so that a late
+   event still pulls OUT: ff_hot at 0.5 mA cycled again at 519 mV.
+6. A hold that builds up over about 300 ns of firing, whatever the gaps:
+   the undershoot at ff_hot grew from 168 to 221 mV, because the refires of
+   the heavy step were cut.
+7. Kept: the late hold-off of the schematic. An inverter on HF (HB) sets the
+   start at about 100 ns after the last firing, with a threshold near half
+   the supply. Every event sets HS through a weak PMOS, Mkp passes HS to KS
+   once HB is low, Mko takes Mo's current off PO, and Mkd drains HS in about
+   0.5 us. The undershoot moved by under 0.6 mV at every corner, and no light
+   step from 0.2 to 2 mA cycles or bursts at tt, ss_hot and ff_hot (one event
+   each). At ss_cold, where HF recovers more slowly, steps to 1 and 2 mA
+   still fire four or five times within 450 ns, each while VOUT keeps
+   falling, and then settle.
+
+Still open: with its later events held off, a light step now shows one
+deeper dip where it used to show a burst. The lowest VOUT of a step to 0.5,
+1 and 2 mA is 208, 229 and 247 mV under 1.4 V at tt, 220, 254 and 283 mV at
+ss_hot and 222, 253 and 282 mV at ff_hot (schematic), against 96 to 182 mV
+at the bottom of the old bursts. With the nodes saved (ff_hot, 1 mA) the
+event leaves OUT 0.49 V above the gate, 0.36 V past its idle, and VOUT
+falls 0.44 V from its peak before the follower conducts again and pulls the
+gate down. This dead band of the follower after an event is the cause. No
+fix was tried in this work.
