@@ -15,7 +15,11 @@ vload_value il 0 {iload}
 
 .save v(vout) i(vsup) v(il)
 .control
-tran 20n 21u
+* 2 ns steps. With the full load from the start, one sample (ss_cold, seed 23)
+* starts through a 50 MHz ring of the rising half, and at 5 ns steps or more
+* ngspice took another path there and read 1.04 V at 20 us, against
+* 1.407 V at any step of 2 ns or less.
+tran 20n 21u 0 2n
 meas tran vout_v avg v(vout) from=19u to=21u
 meas tran isup avg i(vsup) from=19u to=21u
 let ground = 1e6*(-isup - v(il)[0])

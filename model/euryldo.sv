@@ -76,10 +76,9 @@ module euryldo #(
   real fall_hold = 5.17e-08;      // falling half held off after the rising half fired (s)
 
   // Late hold-off: a falling event that is not followed by another within
-  // late_start holds the falling half off for late_hold. Both defaults come
-  // from the tt fit with every block from its schematic.
-  real late_start = 1.4e-07;      // quiet time after a falling event before the hold starts (s)
-  real late_hold = 3.85e-07;      // length of the hold (s)
+  // late_start holds the falling half off for late_hold
+  real late_start = 9.7e-08;      // quiet time after a falling event before the hold starts, set from the schematic (s)
+  real late_hold = 3.88e-07;      // length of the hold, set from the schematic (s)
 
   // Divider, bleed and supply detection
   real fb_ratio = 0.428571;     // FB / VOUT

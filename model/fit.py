@@ -365,51 +365,6 @@ def hold_off(t, first, second, fraction=0.1):
     return float(t[onset] - t[before[-1]])
 
 
-def fired_falls(t, out, falls, fraction=0.1, after=30e-9):
-    """Which VOUT falls, each a (start, end) pair of times, fired the falling
-    half: its OUT current passes `fraction` of its peak between the fall's
-    start and `after` past its end."""
-    t, out = (np.asarray(x, dtype=float) for x in (t, out))
-    if t.shape != out.shape or t.ndim != 1 or len(t) < 3 or len(falls) == 0:
-        raise FitError("late hold-off: time and current must be equal 1-D arrays, with falls")
-    if not np.all(np.isfinite(t + out)) or np.any(np.diff(t) <= 0):
-        raise FitError("late hold-off: garbled record")
-    if np.max(out) <= 0:
-        raise FitError("late hold-off: the falling half never fired")
-    if any(not (t[0] <= start < end <= t[-1]) for start, end in falls):
-        raise FitError("late hold-off: a fall lies outside the record")
-    return [bool(np.any(out[(t >= start) & (t <= end + after)] > fraction * np.max(out)))
-            for start, end in falls]
-
-
-def late_hold_off(t, refire, refire_falls, lockout, lockout_falls):
-    """Start and length of the late hold-off (s). In the first record VOUT
-    falls again after ever longer quiet gaps, and the falling half refires
-    until a gap passes the start. In the second, probes follow one event,
-    and the first probe that fires marks the end of the hold. refire and
-    lockout are the falling half's OUT currents."""
-    hit = fired_falls(t, refire, refire_falls)
-    gaps = [start - end for (_, end), (start, _) in zip(refire_falls[:-1], refire_falls[1:])]
-    if not hit[0]:
-        raise FitError("late hold-off: the first fall did not fire")
-    if False not in hit[1:]:
-        raise FitError("late hold-off: the falling half refired after every gap")
-    blocked = hit.index(False, 1)
-    if blocked == 1:
-        raise FitError("late hold-off: no refire even after the shortest gap")
-    start = (gaps[blocked - 2] + gaps[blocked - 1]) / 2.0
-
-    hit = fired_falls(t, lockout, lockout_falls)
-    if not hit[0] or hit[1] or True not in hit[1:]:
-        raise FitError("late hold-off: the probes do not show a hold after the event")
-    first = hit.index(True, 1)
-    end = (lockout_falls[first - 1][0] + lockout_falls[first][0]) / 2.0
-    length = end - lockout_falls[0][1] - start
-    if length <= 0:
-        raise FitError("late hold-off: the hold ends before it starts")
-    return start, length
-
-
 def supply_on(vin, bleed):
     """Supply where the biased part of the divider's bleed reaches half of its
     final value; the divider itself is held at 1.4 V and draws the rest."""
@@ -661,7 +616,7 @@ vsense vsense vout 0
 .ends
 @RIGS@
 .control
-tran 0.1n @STOP@ 0 0.1n
+tran 0.1n 1.6u 0 0.1n
 @LETS@
 linearize @SAVED@
 wrdata fda.dat @SAVED@
@@ -669,17 +624,17 @@ wrdata fda.dat @SAVED@
 """
 
 
-def fda_deck(vtail, drives, names=RIGS, stop="1.6u"):
+def fda_deck(vtail, drives):
     """The FDA deck for the rigs' PWL drives; each rig writes its gate sink, OUT
     sink, VOUT, OUT and gate level, in that order."""
     rigs, lets, saved = [], [], []
-    for name, points in zip(names, drives):
+    for name, points in zip(RIGS, drives):
         rigs += ["x%s vin %s fda_rig" % (name, name), "v%s %s 0 pwl(" % (name, name), points, "+ )"]
         lets += ["let %s_sink = -i(v.x%s.vgate)" % (name, name),
                  "let %s_out = -i(v.x%s.vmeter)" % (name, name)]
         saved += ["%s_sink" % name, "%s_out" % name, "v(%s)" % name,
                   "v(x%s.out)" % name, "v(x%s.gate)" % name]
-    deck = FDA.replace("{vtail}", "%.4f" % vtail).replace("@RIGS@", "\n".join(rigs)).replace("@STOP@", stop)
+    deck = FDA.replace("{vtail}", "%.4f" % vtail).replace("@RIGS@", "\n".join(rigs))
     return deck.replace("@LETS@", "\n".join(lets)).replace("@SAVED@", " ".join(saved))
 
 
@@ -707,39 +662,6 @@ def fda_stimuli(level, wave_t, wave_v):
     return ["\n".join("+ %.5e %.6f" % point for point in points) for points in drives]
 
 
-# Two more rigs show the late hold-off. VOUT falls 60 mV in 12 ns, as a
-# step of the staircase below: in the first rig again after each quiet gap
-# in turn, in the second as one event and then probes every 150 ns from
-# 300 ns after it.
-LATE_RIGS = ("refire", "lockout")
-LATE_DROP = 0.06
-LATE_FALL = 12e-9
-LATE_GAPS = (40e-9, 80e-9, 120e-9, 160e-9, 200e-9, 240e-9)
-LATE_PROBES = 300e-9 + 150e-9 * np.arange(9)
-
-
-def late_falls():
-    """(start, end) of each fall of the two late rigs."""
-    refire = [(FDA_AT, FDA_AT + LATE_FALL)]
-    for gap in LATE_GAPS:
-        start = refire[-1][1] + gap
-        refire.append((start, start + LATE_FALL))
-    lockout = [(FDA_AT, FDA_AT + LATE_FALL)]
-    lockout += [(FDA_AT + LATE_FALL + at, FDA_AT + 2 * LATE_FALL + at) for at in LATE_PROBES]
-    return refire, lockout
-
-
-def late_stimuli(level):
-    """PWL points of the late rigs' staircases, in the order of LATE_RIGS."""
-    drives = []
-    for falls in late_falls():
-        points = [(0.0, level)]
-        for k, (start, end) in enumerate(falls):
-            points += [(start, level - k * LATE_DROP), (end, level - (k + 1) * LATE_DROP)]
-        drives.append("\n".join("+ %.5e %.6f" % point for point in points))
-    return drives
-
-
 # The slow sense's time constants, the fast sense's and Msub's share are set
 # from the schematic: Rb (28 kohm) with C1 (2 pF) and with Cb (4 pF), Cb
 # against the replica's 1/gm at 2 uA (17 kohm), Rf (7 kohm) with Cf (1 pF),
@@ -749,6 +671,12 @@ SAG_TAU = 113e-9
 SAG_RECOVER = 69e-9
 KILL_TAU = 7e-9
 SUB_SHARE = 4.0 / 22.0
+
+# The late hold-off is set from a 0 to 0.5 mA step at tt on the schematic:
+# 97 ns from N1 falling back to HB switching, then 388 ns until KS falls
+# under Mko's threshold (78 to 125 ns and 379 to 398 ns at the four corners).
+LATE_START = 97e-9
+LATE_HOLD = 388e-9
 
 # FDA copies with VOUT falling at 3 V/us, which holds N1 high, and references
 # with VOUT still. The gate of one pair is swept slowly, of the other pulled
@@ -807,9 +735,9 @@ wrdata transistor_step.dat v(vout)
 """
 
 
-def fda_parameters(fda, late, clamp, vdd, ut):
-    """The FDA's parameters of the model from the rigs' tables (see fda_deck
-    and late_stimuli) and the clamp bench's (see CLAMP)."""
+def fda_parameters(fda, clamp, vdd, ut):
+    """The FDA's parameters of the model from the rigs' table (see fda_deck)
+    and the clamp bench's (see CLAMP)."""
     dt = 0.1e-9
 
     # clamp and OUT sink with N1 held high
@@ -832,8 +760,6 @@ def fda_parameters(fda, late, clamp, vdd, ut):
     droop_rise, rise_droop = rigs["droop_rise"], rigs["rise_droop"]
     rise_hold = hold_off(t[after], droop_rise["out"][after], -droop_rise["out"][after])
     fall_hold = hold_off(t[after], -rise_droop["out"][after], rise_droop["out"][after])
-    refire_falls, lockout_falls = late_falls()
-    late_start, late_hold = late_hold_off(late[:, 0], late[:, 3], refire_falls, late[:, 13], lockout_falls)
     rise_on = t[after][np.nonzero(-droop_rise["out"][after] > 0.1 * np.max(-droop_rise["out"][after]))[0][0]]
     fall_on = t[after][np.nonzero(rise_droop["out"][after] > 0.1 * np.max(rise_droop["out"][after]))[0][0]]
 
@@ -870,7 +796,7 @@ def fda_parameters(fda, late, clamp, vdd, ut):
         "rise_threshold": rise[0], "rise_knee": rise[1], "rise_scale": rise[2],
         "rise_tau": rise[3], "rise_max": rise[4], "rise_share": rise_share,
         "rise_hold": rise_hold, "fall_hold": fall_hold,
-        "late_start": late_start, "late_hold": late_hold,
+        "late_start": LATE_START, "late_hold": LATE_HOLD,
     }
 
 
@@ -955,11 +881,8 @@ def main():
     wave_t = np.arange(-10e-9, 550e-9, 0.2e-9)
     wave_v = np.interp(STEP_AT + wave_t, step[:, 0], step[:, 1])
     run.ngspice("fda", fda_deck(vtail_20, fda_stimuli(level, wave_t, wave_v)))
-    late = fda_deck(vtail_20, late_stimuli(level), LATE_RIGS, "%.4gu" % (1e6 * FDA_AT + 1.6))
-    run.ngspice("late", late.replace("fda.dat", "late.dat"))
     run.ngspice("clamp", CLAMP)
-    fda = fda_parameters(run.table("fda.dat", 5 * len(RIGS)), run.table("late.dat", 5 * len(LATE_RIGS)),
-                         run.table("clamp.dat", 6), vdd, ut)
+    fda = fda_parameters(run.table("fda.dat", 5 * len(RIGS)), run.table("clamp.dat", 6), vdd, ut)
 
     params = {
         "gm_k": gm_k, "gm_ispec": gm_ispec, "tail_rest": tail_rest,

@@ -188,31 +188,6 @@ check("hold-off with the sizes swapped", abs(found - 170e-9) < 1e-9, "%.4g s" % 
 found = fit.hold_off(moments, first + np.where(moments > 500e-9, 300e-6, 0.0), second)
 check("hold-off ignores the first half after the second fired", abs(found - 170e-9) < 1e-9)
 
-# late hold-off: refires after the 40 and 80 ns gaps but not after 120 ns,
-# so it starts at 100 ns; the fifth probe (912 ns after the event) is the
-# first to fire again, so it lasts 825 - 100 = 725 ns
-clock = np.arange(0.0, 3e-6, 0.5e-9)
-refire_falls, lockout_falls = fit.late_falls()
-
-
-def pulses(falls, which, size=50e-6):
-    current = np.zeros_like(clock)
-    for k in which:
-        start, end = falls[k]
-        current[(clock >= start + 5e-9) & (clock <= end + 10e-9)] = size
-    return current
-
-
-refire = pulses(refire_falls, (0, 1, 2, 5, 6))
-lockout = pulses(lockout_falls, (0, 5, 6, 7, 8, 9))
-start, length = fit.late_hold_off(clock, refire, refire_falls, lockout, lockout_falls)
-check("late hold-off start", abs(start - 100e-9) < 1e-12, "%.4g s" % start)
-check("late hold-off length", abs(length - 725e-9) < 1e-12, "%.4g s" % length)
-start, length = fit.late_hold_off(clock, 100 * refire, refire_falls, 0.01 * lockout, lockout_falls)
-check("late hold-off with the sizes swapped", abs(start - 100e-9) < 1e-12 and abs(length - 725e-9) < 1e-12)
-found = fit.late_hold_off(clock, pulses(refire_falls, (0, 1, 2, 3, 4)), refire_falls, lockout, lockout_falls)
-check("late hold-off start moves with the first blocked gap", abs(found[0] - 180e-9) < 1e-12, "%.4g s" % found[0])
-
 # bias start: the biased part of the bleed reaches half its final value at 1.1 V
 supply = np.linspace(0.2, 1.8, 321)
 bleed = 10e-6 + 5e-6 * np.clip((supply - 0.9) / 0.4, 0.0, 1.0)
@@ -257,22 +232,6 @@ check("hold-off with the second half first", raises(lambda: fit.hold_off(moments
 check("hold-off with a half that never fired", raises(lambda: fit.hold_off(moments, first, 0 * second)))
 check("hold-off with a NaN", raises(lambda: fit.hold_off(moments, first * np.nan, second)))
 check("hold-off with time running backwards", raises(lambda: fit.hold_off(moments[::-1], first, second)))
-check("late hold-off with the currents' sign swapped",
-      raises(lambda: fit.late_hold_off(clock, -refire, refire_falls, -lockout, lockout_falls)))
-check("late hold-off refiring after every gap",
-      raises(lambda: fit.late_hold_off(clock, pulses(refire_falls, range(7)), refire_falls, lockout, lockout_falls)))
-check("late hold-off with no refire at the shortest gap",
-      raises(lambda: fit.late_hold_off(clock, pulses(refire_falls, (0,)), refire_falls, lockout, lockout_falls)))
-check("late hold-off whose first probe fires",
-      raises(lambda: fit.late_hold_off(clock, refire, refire_falls, pulses(lockout_falls, range(10)), lockout_falls)))
-check("late hold-off with no probe firing",
-      raises(lambda: fit.late_hold_off(clock, refire, refire_falls, pulses(lockout_falls, (0,)), lockout_falls)))
-check("late hold-off with a NaN",
-      raises(lambda: fit.late_hold_off(clock, refire * np.nan, refire_falls, lockout, lockout_falls)))
-check("late hold-off with time running backwards",
-      raises(lambda: fit.late_hold_off(clock[::-1], refire, refire_falls, lockout, lockout_falls)))
-check("late hold-off with a fall past the record",
-      raises(lambda: fit.late_hold_off(clock[:2000], refire[:2000], refire_falls, lockout[:2000], lockout_falls)))
 check("OUT knee with no sink at the low level", raises(lambda: fit.knee_of(50e-6, 0.0, 0.25)))
 check("OUT knee with more sink at the low level", raises(lambda: fit.knee_of(50e-6, 60e-6, 0.25)))
 check("OUT knee with a NaN", raises(lambda: fit.knee_of(float("nan"), 20e-6, 0.25)))
