@@ -108,7 +108,7 @@ The amplifier (131 x 102 um), the buffer (62 x 22 um) and the FDA (104 x 99 um) 
 
 `model/euryldo.sv` is a real-number SystemVerilog model for chip simulations. Its ports are `vin`, `vref` and `iload` (inputs) and `vout` (output), all `real`, in volts and amperes. It integrates three nodes on a fixed 0.1 ns step: the amplifier's output on C_c, the pass gate on its own capacitance and on the 3 pF Miller capacitor, and VOUT on the load capacitance. Each node takes an exponential step towards its own conductance, and the three are coupled through the inverse of their capacitance matrix. The amplifier's Gm follows its tail current, which grows with the array's current through the sense finger, and its output current is limited by a tanh. The follower is a resistance to the gate that sources at most its pull-up current, the array follows an EKV law in Vsg, and the FDA's rising half passes a current that grows exponentially with the lagged output slope above a threshold. The falling half follows the schematic's own equations. The slow sense is the drop of SP below its rest level, which C1 couples from VOUT while Rb relaxes it towards B, and B itself sags and recovers through its replica. Mo on that drop pulls N1 up against Mk and Msub, Mk is turned off by the fast sense (the drop of FD below BF), and N1 integrates the difference, so an event starts once the slow sense outruns the pull-down and ends once VOUT stops falling and Mk returns. With N1 high the sinks pass what the clamp allows, an EKV law of the gate level that closes near the replica finger's Vsg and that reaches a fast gate swing a few nanoseconds late. Each half is held off for a fixed time after the other fired, and a falling event that is not followed by another within the late hold-off's start holds the falling half off for the hold's length.
 
-`model/fit.py` takes every parameter from ngspice runs of the blocks at the corner being judged: the amplifier's Gm, output conductance and largest output current at seven tail currents, the array's current and sense current against Vsg, its gate capacitances, the divider, the bias start-up, the follower's level shift, gate-node resistance and current limits, the FDA driven along droops, rises and a replay of the transistors' own load step (for the falling half's on-times, the rising half and the hold-offs), the FDA driven along two staircases of 60 mV falls, one with quiet gaps growing from 40 to 240 ns and one with probes every 150 ns after a single event (for the start and length of the late hold-off), and the FDA with N1 held high by a steady fall while its gate is swept slowly and pulled down fast (for the clamp and the OUT sink). The FDA's time constants (Rb with C1 and Cb, the replica's recovery, Rf with Cf) and Msub's share of the pull-down are set from the schematic's design values rather than fitted. It runs as the `model` bench of `signoff/euryldo.toml`, which also simulates the whole regulator on the same step and compares the two undershoots. The defaults in the model are its tt fit with the amplifier and buffer extracted and the FDA from its schematic. Any other fit is given as plusargs, which `fit.py` writes to `model.plusargs` in its run folder.
+`model/fit.py` takes every parameter from ngspice runs of the blocks at the corner being judged: the amplifier's Gm, output conductance and largest output current at seven tail currents, the array's current and sense current against Vsg, its gate capacitances, the divider, the bias start-up, the follower's level shift, gate-node resistance and current limits, the FDA driven along droops, rises and a replay of the transistors' own load step (for the falling half's on-times, the rising half and the hold-offs), and the FDA with N1 held high by a steady fall while its gate is swept slowly and pulled down fast (for the clamp and the OUT sink). The FDA's time constants (Rb with C1 and Cb, the replica's recovery, Rf with Cf) and Msub's share of the pull-down are set from the schematic's design values rather than fitted, and so are the start and length of the late hold-off (97 and 388 ns, from a 0 to 0.5 mA step at tt on the schematic; 78 to 125 ns and 379 to 398 ns over the four corners). It runs as the `model` bench of `signoff/euryldo.toml`, which also simulates the whole regulator on the same step and compares the two undershoots. The defaults in the model are its tt fit with the amplifier and buffer extracted and the FDA from its schematic. Any other fit is given as plusargs, which `fit.py` writes to `model.plusargs` in its run folder.
 
 | Corner | Model undershoot (mV) | Transistor undershoot (mV) | Agreement (%) |
 |---|---|---|---|
@@ -123,7 +123,7 @@ These come from the `model` bench in the `signoff run` of 2026-12-25 above (core
 
 VOUT for the 0 to 20 mA step at tt, model against transistors (`signoff sim model`, core extracted, `make curves`, 2026-12-25). The model catches the first dip within 1 mV and fires again after it as the transistors do, with smaller swings. It reaches the later sag about 100 ns early and 20 mV shallower, and it overshoots its final level by about 13 mV near 1 us where the transistors do not. Use it for the depth and timing of the first dip and for slow behaviour, not for the swings in the first 300 ns.
 
-`model/euryldo_tb.sv` is a self-checking testbench around the model. It starts the regulator with VREF fixed and with VREF ramping with VIN, steps the load from 0 to 20 mA and back, and steps VIN between 1.8, 1.95 and 1.7 V at 20 mA. It checks the start-up time, the settled level at each load and supply, the step's settling and that every sample of VOUT is finite, and it prints the undershoot, the release overshoot and the line-step peaks. `make model-test` runs it in Icarus and in Verilator, which must print the same figures, and CI runs it. With the default parameters (the tt fit) it prints an undershoot of 126.0 mV, a release overshoot of 237.0 mV, line-step peaks of +20.3, -34.4 and +13.6 mV, and settling of 0.65 us after the step and 4.17 us after the release (`make model-test`, 2026-12-25). The model's release overshoot is well above the transistors' 160 mV. The model has no release sink, and no row compares the release, so this was not examined further.
+`model/euryldo_tb.sv` is a self-checking testbench around the model. It starts the regulator with VREF fixed and with VREF ramping with VIN, steps the load from 0 to 20 mA and back, steps VIN between 1.8, 1.95 and 1.7 V at 20 mA, and holds 0.2 and 0.5 mA for 55 us each after a 500 ns edge from no load. It checks the start-up time, the settled level at each load and supply, the step's settling, that VOUT lies within 42 mV of 1.4 V over the last 5 us of each light load (7.5 and 6.4 mV) and that every sample of VOUT is finite, and it prints the undershoot, the release overshoot and the line-step peaks. `make model-test` runs it in Icarus and in Verilator, which must print the same figures, and CI runs it. With the default parameters (the tt fit) it prints an undershoot of 126.0 mV, a release overshoot of 237.0 mV, line-step peaks of +20.3, -34.4 and +13.6 mV, and settling of 0.65 us after the step and 4.17 us after the release (`make model-test`, 2026-12-25). The model shows no relaxation cycle at the light loads even with its late hold-off turned off (`+late_hold=0`), because its first event there lifts VOUT by at most 30 mV where the transistors lift it by 60 to 190 mV (schematic, tt to ff_hot), so these two checks do not test the hold. The model's release overshoot is well above the transistors' 160 mV. The model has no release sink, and no row compares the release, so this was not examined further.
 
 ## Long records on the model
 
