@@ -236,19 +236,24 @@ The third fast path
      - The slow droop sense passes the droop itself, not its rate, so the sinks stay at full pull at the droop's minimum. The array reached 5.5 mA against a 1.4 mA load and set off the rising half.
      - serious
      - The slow sense only starts an event. A fast slope sense (Cf of 1 pF onto about 7 kohm) drives a kill of about 18 uA on N1, which ends the event once VOUT falls slower than about 1.4 V/us. The sinks reach the gate through an lvt clamp at the Vsg of an array finger replica at 1.5 uA. Each half holds the other off after it fires, for about 170 ns after a falling event and 50 ns after a rising one.
-     - ``burst`` 3.2, -36.6, -23.2 and 123.3 mV at tt, ss_cold, ss_hot and ff_hot (missed at ff_hot, where the clamp lets the array reach 3.4 mA). ``burst_mismatch`` over 30 samples: -39.8 to 27.2 mV at tt, -49.2 to -31.9 mV at ss_cold. ``undershoot`` 132.8 to 168.2 mV, ``settling`` 0.59 to 0.81 us. The case held, but the fix is not whole: while the load keeps rising the falling half fires again about every 25 ns, and VOUT swings 88 mV once after the first dip at tt (``doc/failures.md``, "The third fast path: FDA").
+     - ``burst`` 2.1, -37.0, -25.2 and 127.2 mV at tt, ss_cold, ss_hot and ff_hot (missed at ff_hot, where the clamp lets the array reach 3.4 mA). ``burst_mismatch`` over 30 samples: -40.4 to 23.3 mV at tt, -47.7 to -33.4 mV at ss_cold. ``undershoot`` 133.3 to 167.7 mV, ``settling`` 0.59 to 0.81 us. The case held, but the fix is not whole: while the load keeps rising the falling half fires again about every 25 ns, and VOUT swings 88 mV once after the first dip at tt (``doc/failures.md``, "The third fast path: FDA").
    * - T2
      - A fast array section whose gate rests at VIN must fall through its whole threshold before it carries 1 mA, saves under 1 ns, and lands far above the load.
      - serious
      - The split is dropped, so the sinks drive the whole gate.
-     - ``load_step`` prints ``t_1ma_ns``: 28.7, 31.3, 30.8 and 27.9 ns at the four corners, against the plan's budget of 20 ns at tt and 24 ns at the slowest corner, which is not met.
+     - ``load_step`` prints ``t_1ma_ns``: 29.1, 32.0, 30.6 and 27.6 ns at the four corners, against the plan's budget of 20 ns at tt and 24 ns at the slowest corner, which is not met.
    * - T3
      - N1 resting 0.1 V below the sinks' threshold leaves the sinks at 1 to 2 uA, which lifts VOUT at no load past the mismatch window at ff_hot and reopens the small-signal loop of D1.
      - serious
      - N1 rests near VSS behind its cascodes instead of at a replica's level, which the README lists as a departure. The cascodes keep N1 small, so it still reaches the sinks' threshold a few ns into an event.
-     - ``fda_rest`` 0.031 uA at ff_hot (the sinks' rest current). ``fda_step`` prints N1 at rest against the onset of one sink unit: 0.033 / 0.625 V at tt, 0.022 / 0.723 V at ss_cold, 0.037 / 0.613 V at ss_hot, 0.044 / 0.540 V at ff_hot. ``vout_mismatch_1v95_0ma`` 1.377 to 1.418 V over every corner, ``phase_margin`` 61.9 deg worst.
+     - ``fda_rest`` 0.031 uA at ff_hot (the sinks' rest current). ``fda_step`` prints N1 at rest against the onset of one sink unit: 0.033 / 0.625 V at tt, 0.022 / 0.723 V at ss_cold, 0.037 / 0.613 V at ss_hot, 0.044 / 0.540 V at ff_hot. ``vout_mismatch_1v95_0ma`` 1.378 to 1.419 V over every corner, ``phase_margin`` 61.9 deg worst.
    * - T4
      - Growing the array for the PSRR at ss_cold gains little, costs PSRR at tt and slows the release.
      - serious
      - The supply paths were separated by block at every corner, and the gate now follows VIN through a 3 pF capacitor from VIN into the amplifier's pull-up mirror, with cascodes on its output mirrors. The array is unchanged.
      - ``psrr_10k`` 46.7, 42.4, 44.7 and 47.0 dB at tt, ss_cold, ss_hot and ff_hot. The path runs are in ``doc/failures.md`` ("What the supply paths are", ``make review``).
+   * - T5
+     - A 0 to 0.2 or 0.5 mA step ends in a lasting relaxation cycle of the falling half.
+     - serious
+     - The falling half holds itself off for about 0.4 us once quiet for 100 ns.
+     - ``light_step`` at most 0.9 mV.

@@ -28,7 +28,7 @@ T {release sink} 6950 -800 0 0 0.4 0.4 {}
 T {Mrm mirrors Mp3 into the Mrd diode, and Msink is ten\ntimes Mrd. Mrb (0.5 uA) holds RS low until Mp3 carries\n0.5 uA, so the sink rests off and stops with the slope,\nand Mkr holds it off with the rest of the rising half.\nAt 80 times, VOUT was held flat while the array still\nconducted, and the peak only came later.} 7000 120 0 0 0.2 0.2 {}
 T {C2 is 19 x 19, so the rising half fires earlier in a\nrelease. From 21 x 21 up it fires on the slow rise of a\nstart-up at ss_cold and 20 mA in one mismatch sample\n(seed 22), and VOUT is still low 20 us in.} 5500 120 0 0 0.2 0.2 {}
 T {late hold-off} 4450 -800 0 0 0.4 0.4 {}
-T {Every falling event sets HS. Once HF has\nrecovered past HB's threshold, about 100 ns\nafter the last firing, Mkp passes HS to KS\nand Mko takes Mo's current off PO until Mkd\nhas drained HS, about 0.5 us later.} 4450 120 0 0 0.2 0.2 {}
+T {Every falling event sets HS. Once HF has\nrecovered past HB's threshold, about 100 ns\nafter the last firing, Mkp passes HS to KS\nand Mko takes Mo's current off PO until Mkd\nhas drained HS, about 0.4 us later.} 4450 120 0 0 0.2 0.2 {}
 T {Refires during a load ramp come within\n70 ns, while HF is still low. Later ones\nfought a main loop that was turning the\narray off at a light load, and ran on as\na relaxation cycle.} 4450 280 0 0 0.2 0.2 {}
 T {Weak, so HB is up before\nHS is in an event.} 4770 -640 0 0 0.2 0.2 {}
 N 120 -550 120 -580 {lab=VIN}

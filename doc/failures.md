@@ -719,12 +719,16 @@ the schematic netlists with `light_step` at 0.2, 0.5, 1 and 2 mA and
 7. Kept: the late hold-off of the schematic. An inverter on HF (HB) sets the
    start at about 100 ns after the last firing, with a threshold near half
    the supply. Every event sets HS through a weak PMOS, Mkp passes HS to KS
-   once HB is low, Mko takes Mo's current off PO, and Mkd drains HS in about
-   0.5 us. The undershoot moved by under 0.6 mV at every corner, and no light
+   once HB is low, Mko takes Mo's current off PO, and Mkd drains HS. On a
+   0 to 0.5 mA step (schematic) the hold starts 78 to 125 ns after N1 falls
+   and KS stays over Mko's threshold for 379 to 398 ns at the four corners.
+   The undershoot moved by under 0.6 mV at every corner, and no light
    step from 0.2 to 2 mA cycles or bursts at tt, ss_hot and ff_hot (one event
    each). At ss_cold, where HF recovers more slowly, steps to 1 and 2 mA
    still fire four or five times within 450 ns, each while VOUT keeps
-   falling, and then settle.
+   falling, and then settle. With the core extracted (clean-clone CI run of
+   2026-12-25 at 09b69ad) `light_step` reads 0.39 to 0.88 mV at every
+   corner and load, against up to 494 mV before (tt and ff_hot).
 
 Still open: with its later events held off, a light step now shows one
 deeper dip where it used to show a burst. The lowest VOUT of a step to 0.5,
@@ -735,3 +739,25 @@ event leaves OUT 0.49 V above the gate, 0.36 V past its idle, and VOUT
 falls 0.44 V from its peak before the follower conducts again and pulls the
 gate down. This dead band of the follower after an event is the cause. No
 fix was tried in this work.
+
+## Ring of the rising half through a loaded start
+
+In the mismatch bench the 20 mA load is on from the start, so VOUT sits near
+-1 V until the supply is up. With the late hold-off in place, ss_cold sample
+23 (1.7 V, 20 mA, core extracted) then climbs from about 0.1 V only slowly,
+while VOUT and N3 ring together at about 50 MHz and 100 mV: each small rise
+of VOUT fires the rising half, whose release sink and gate pull-up take VOUT
+down again. A copy of the sample's deck at 2 ns steps reaches the 1.358 to
+1.442 V window at 14.8 us. With the late hold-off's devices taken out of the
+extracted netlist it does so at 5.1 us, with Mhs alone taken out at 8.0 us,
+with the inverter alone taken out at 7.7 us, and with smaller inverter gates
+and Mhs driven from a second inverter at 10.4 us. Turning off the hold itself
+(Mko's gate on VSS) or never charging HS left it at 14.85 us, so the loads on
+HF, not the hold, move it. At 20 ns steps the bench followed the ring on
+another path and read 1.040 V at 20 us, which is how it was found; the bench
+now steps at 2 ns (1.4075 V, as at 1 and 0.5 ns).
+
+The start is within the start-up row's 50 us, but the ring is a failure of
+its own and stays open. The rising half has no way to tell this slow, ringing
+rise from a release, the same weakness as the start-up stall of attempt 10 of
+the third fast path. No fix was tried in this work.
