@@ -751,11 +751,12 @@ down again. A copy of the sample's deck at 2 ns steps reaches the 1.358 to
 1.442 V window at 14.8 us. With the late hold-off's devices taken out of the
 extracted netlist it does so at 5.1 us, with Mhs alone taken out at 8.0 us,
 with the inverter alone taken out at 7.7 us, and with smaller inverter gates
-and Mhs driven from a second inverter at 10.4 us. Turning off the hold itself
-(Mko's gate on VSS) or never charging HS left it at 14.85 us, so the loads on
-HF, not the hold, move it. At 20 ns steps the bench followed the ring on
-another path and read 1.040 V at 20 us, which is how it was found; the bench
-now steps at 2 ns (1.4075 V, as at 1 and 0.5 ns).
+and Mhs driven from a second inverter at 10.4 us (10.5 us with Chf also
+shrunk to keep HF's capacitance). Turning off the hold itself (Mko's gate on
+VSS) left it at 14.85 us, so the loads on HF, not the hold, move it. At 20 ns
+steps the bench followed the ring on another path and read 1.040 V at 20 us,
+which is how it was found. The bench now steps at 2 ns (1.4075 V, as at 1
+and 0.5 ns).
 
 The start is within the start-up row's 50 us, but the ring is a failure of
 its own and stays open. The rising half has no way to tell this slow, ringing
