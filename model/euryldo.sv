@@ -96,8 +96,7 @@ module euryldo #(
   real sp_drop = 0.0, b_drop = 0.0, fd_drop = 0.0, n1 = 0.0, vc_shift = 0.0, rise_sense = 0.0;
   real gate_before = 0.0;
   real fall_wait = 0.0, rise_wait = 0.0;
-  real fall_quiet = 0.0, late_wait = 0.0;
-  bit late_armed = 0;
+  real fall_quiet = 1.0;        // time since the falling half last fired (s)
   real slope = 0.0;
 
   // Inverse capacitance matrix of the three nodes
@@ -260,8 +259,9 @@ module euryldo #(
     fd_drop += (-slope * kill_tau - fd_drop) * (1.0 - $exp(-dt / kill_tau));
     rise_sense += (slope - rise_sense) * (1.0 - $exp(-dt / rise_tau));
 
-    // falling half: N1 charged by Mo against Mk and Msub, held low by the hold-offs
-    n1 = (fall_wait > 0.0 || late_wait > 0.0) ? 0.0
+    // falling half: N1 charged by Mo against Mk and Msub, held low by the
+    // hold-offs, the late one from late_start to late_hold after its last event
+    n1 = (fall_wait > 0.0 || (fall_quiet >= late_start && fall_quiet < late_start + late_hold)) ? 0.0
        : clamp(n1 + n1_excess(sp_drop, fd_drop) * dt / fall_fill, 0.0, 1.0);
     fall_on = enable * n1;
     vc_shift = (vc_shift + clamp_follow * (v_gate - gate_before)) * $exp(-dt / clamp_tau);
@@ -276,20 +276,7 @@ module euryldo #(
     // hold-offs, restarted while the other half is on
     fall_wait = (i_rise > FIRED * rise_max) ? fall_hold : ((fall_wait > dt) ? fall_wait - dt : 0.0);
     rise_wait = (fall_on > FIRED) ? rise_hold : ((rise_wait > dt) ? rise_wait - dt : 0.0);
-
-    // late hold-off, armed by every falling event and started once the
-    // falling half has been quiet for late_start
-    late_wait = (late_wait > dt) ? late_wait - dt : 0.0;
-    if (fall_on > FIRED) begin
-      fall_quiet = 0.0;
-      late_armed = 1;
-    end else begin
-      fall_quiet += dt;
-    end
-    if (late_armed && fall_quiet >= late_start) begin
-      late_wait = late_hold;
-      late_armed = 0;
-    end
+    fall_quiet = (fall_on > FIRED) ? 0.0 : fall_quiet + dt;
 
     // currents into the three nodes
     i_a = i_amp + rise_share * i_rise - fall_out * fall_on * clamp(v_amp / out_knee, 0.0, 1.0);

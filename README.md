@@ -47,7 +47,7 @@ Two planted circuit faults sit in `signoff/euryldo.toml`. `tests/faults/cf_open.
 | `euryldo_bias` | beta-multiplier reference (K = 8, res_high_po) with a start-up branch that works with VIN static | 1.2 uA |
 | `euryldo_ea` | lvt PMOS pair in its own well, NMOS mirror loads (W/L = 32, L = 2) with lvt cascodes on the output mirrors, push-pull output of ratio 2, C_c = 12 pF (MIM), C2 = 3 pF from VIN into the pull-up mirror; detectors that hold OUT at VIN while the bias is dead or VREF is under about 0.3 V | 2.5 uA |
 | `euryldo_buf` | flipped source follower: lvt PMOS follower in its own well at 4 uA, a PMOS level shift that lifts the NMOS shunt's gate above the follower's drain, a 55 kohm damping resistor; an lvt pull-up that holds the gate at VIN while the bias is dead | 7 uA |
-| `euryldo_fda` | falling half: a slow droop sense (C1 = 2 pF onto 16 PMOS units at 8 uA, biased through 28 kohm from a replica that Cb holds to VIN) starts an event, and a fast slope sense (Cf = 1 pF onto about 7 kohm) ends it through a kill of about 18 uA on the cascoded node N1; N1 drives three sink units into the gate through an lvt clamp at the Vsg of an array finger replica at 1.5 uA, and one weak sink into OUT; rising half: C2 = 0.7 pF onto a biased NMOS at 2 uA, 1 uA threshold, into OUT and the gate, and a release sink from VOUT ten times a diode on its mirror; each half holds the other off after it fires (about 170 ns after a falling event, 50 ns after a rising one), and once the falling half has been quiet for about 100 ns it holds itself off for about 0.4 us | 16 uA |
+| `euryldo_fda` | falling half: a slow droop sense (C1 = 2 pF onto 16 PMOS units at 8 uA, biased through 28 kohm from a replica that Cb holds to VIN) starts an event, and a fast slope sense (Cf = 1 pF onto about 7 kohm) ends it through a kill of about 18 uA on the cascoded node N1; N1 drives three sink units into the gate through an lvt clamp at the Vsg of an array finger replica at 1.5 uA, and one weak sink into OUT; rising half: C2 = 0.7 pF onto a biased NMOS at 2 uA, 1 uA threshold, into OUT and the gate, and a release sink from VOUT ten times a diode on its mirror; each half holds the other off after it fires (about 170 ns after a falling event, 50 ns after a rising one), and once the falling half has been quiet for about 100 ns it holds itself off for about 0.4 us (97 and 388 ns on a 0 to 0.5 mA step at tt, schematic) | 16 uA |
 | `euryldo_pass` | 600 pfet_01v8 fingers of 10 x 0.18 um, a 3 pF Miller capacitor from the gate to VOUT, one sense finger of 1/1500 for the amplifier's tail | none |
 | `euryldo_div` | seven res_high_po units of L = 143 um (ratio 7/3), C_ff = 0.15 pF, 15 uA bleed | 1.3 + 15 uA |
 
@@ -59,7 +59,7 @@ The circuit departs from the plan in these places, each with its runs in `doc/fa
 - The FDA's senses are not the plan's 1 kohm common gate. Each sense couples its own capacitor onto the gate of a biased transistor, and the droop senses' PMOS is referred to VIN. A 4 uA common gate (8.7 kohm) delayed the FDA by about 20 ns, and a regulated one rang.
 - N1 rests near VSS (0.02 to 0.05 V) behind its cascodes, 0.5 to 0.7 V below the onset of one sink unit, rather than a quarter volt below it at a replica's level. The cascodes keep N1 small enough that it reaches the sinks' threshold a few ns into an event, and nothing rests on the sinks.
 - The hold-offs last about 170 ns after a falling event and about 50 ns after a rising one, against about 100 ns each in the plan.
-- The falling half also holds itself off for about 0.4 us once it has been quiet for about 100 ns. The plan has no such hold. Without it a light load step (0.2 to 2 mA) set off a lasting relaxation cycle or a long burst, because an event lifts the array several times over such a load and the falling half then fires again each time the gate recovers.
+- The falling half also holds itself off for about 0.4 us once it has been quiet for about 100 ns. The plan has no such hold. Without it a light load step (0.2 to 2 mA) set off a lasting relaxation cycle or a long burst (`light_step` and scratch copies of it, schematic and core extracted, `doc/failures.md`), because an event lifts the array several times over such a load and the falling half then fires again each time the gate recovers.
 - The release sink is ten times a diode on the rising half's mirror, not sized for 20 mA over 100 ns. On a release the array runs ahead of the load by only about 20 pC, so a larger sink only flattens the rise that the rising half needs to fire.
 
 ## Using it

@@ -124,7 +124,7 @@ These come from the `model` bench in the `signoff run` of 2026-12-25 above (core
 
 VOUT for the 0 to 20 mA step at tt, model against transistors (`signoff sim model`, core extracted, `make curves`, 2026-12-25). The model catches the first dip within 2 mV and fires again after it as the transistors do, with smaller swings. It reaches the later sag about 140 ns early and 16 mV shallower, and it overshoots its final level by about 13 mV near 1 us where the transistors do not. Use it for the depth and timing of the first dip and for slow behaviour, not for the swings in the first 300 ns.
 
-`model/euryldo_tb.sv` is a self-checking testbench around the model. It starts the regulator with VREF fixed and with VREF ramping with VIN, steps the load from 0 to 20 mA and back, steps VIN between 1.8, 1.95 and 1.7 V at 20 mA, and holds 0.2 and 0.5 mA for 55 us each after a 500 ns edge from no load. It checks the start-up time, the settled level at each load and supply, the step's settling, that VOUT lies within 42 mV of 1.4 V over the last 5 us of each light load (7.5 and 6.4 mV) and that every sample of VOUT is finite, and it prints the undershoot, the release overshoot and the line-step peaks. `make model-test` runs it in Icarus and in Verilator, which must print the same figures, and CI runs it. With the default parameters (the tt fit) it prints an undershoot of 126.0 mV, a release overshoot of 237.0 mV, line-step peaks of +20.3, -34.4 and +13.6 mV, and settling of 0.65 us after the step and 4.17 us after the release (`make model-test`, 2026-12-25). The model shows no relaxation cycle at the light loads even with its late hold-off turned off (`+late_hold=0`), because its first event there lifts VOUT by at most 30 mV where the transistors lift it by 60 to 190 mV (schematic, tt to ff_hot), so these two checks do not test the hold. The model's release overshoot is well above the transistors' 160 mV. The model has no release sink, and no row compares the release, so this was not examined further.
+`model/euryldo_tb.sv` is a self-checking testbench around the model. It starts the regulator with VREF fixed and with VREF ramping with VIN, steps the load from 0 to 20 mA and back, steps VIN between 1.8, 1.95 and 1.7 V at 20 mA, and holds 0.2 and 0.5 mA for 55 us each after a 500 ns edge from no load. It checks the start-up time, the settled level at each load and supply, the step's settling, that VOUT lies within 42 mV of 1.4 V over the last 5 us of each light load (7.5 and 6.4 mV) and that every sample of VOUT is finite, and it prints the undershoot, the release overshoot and the line-step peaks. `make model-test` runs it in Icarus and in Verilator, which must print the same figures, and CI runs it. With the default parameters (the tt fit) it prints an undershoot of 126.0 mV, a release overshoot of 237.0 mV, line-step peaks of +20.3, -34.4 and +13.6 mV, and settling of 0.65 us after the step and 4.17 us after the release (`make model-test`, 2026-12-25). The model shows no relaxation cycle at the light loads even with its late hold-off turned off (`+late_hold=0`), because its first event there lifts VOUT by at most 30 mV (model with its defaults, `model/step_tb.sv` at 0.2 to 2 mA) where the transistors lift it by 60 to 190 mV (scratch copies of `light_step`, schematic, tt to ff_hot), so these two checks do not test the hold. The hold did not change any model run that was compared with and without it (0.5, 2 and 20 mA steps on `model/step_tb.sv`, default parameters). The model's release overshoot is well above the transistors' 160 mV. The model has no release sink, and no row compares the release, so this was not examined further.
 
 ## Long records on the model
 

@@ -299,6 +299,20 @@ then slow and fast gate sweeps), and the hold-offs measured on the rigs. It
 agrees within 0.2 to 10.2% on the schematic (`signoff sim ... model
 --schematic`, four corners) and 0.5% at tt with the core extracted.
 
+## Late hold-off rigs that timed the wrong end
+
+The model's late hold-off was first fitted from two FDA rigs driven along
+staircases of 60 mV falls, one with growing gaps and one with probes after a
+single event, timed from the end of each fall. In the sign-off run the fit
+failed at ss_hot, because a 60 mV fall from rest barely fired the falling
+half there. With a deeper first fall (90 to 120 mV) the falling half then
+stayed on for up to 400 ns after VOUT stopped (the slow sense was still low),
+and the later falls merged into that event, so the rigs gave starts of 10 to
+24 ns against about 100 ns seen on the nodes. Fix: the start and length are
+set from the schematic instead, like the FDA's other time constants (97 and
+388 ns from a 0 to 0.5 mA step at tt, with HB and KS saved), and the rigs
+were taken out.
+
 # Supply rejection and the dead reference
 
 The runs below are `signoff sim` runs on the schematic netlists, because the
