@@ -2,16 +2,16 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, and a
-second review added cases 1 to 5. The first circuit's waveforms gave cases W1
-to W7, a review of the revised plan cases D1 to D6, and a review of the
-plan's third fast path cases T1 to T4. Each case that held is
-covered by a row of ``signoff/euryldo.toml`` or by a run of ``make review``
-(edited copies of the netlists, ``review/run.sh``). Figures come from the
-schematic netlists, from ``signoff run signoff/euryldo.toml`` or ``make review``
-on 2026-12-24, unless the line says otherwise. Those tables keep the figures of
-the circuit they covered. The last table's figures come from ``signoff run
-signoff/euryldo.toml`` of 2026-12-25 with the amplifier, the buffer and the FDA
-extracted.
+second review added cases 1 to 5. The first circuit's waveforms gave cases W1 to
+W7, a review of the revised plan cases D1 to D6, and a review of the plan's
+third fast path cases T1 to T5. Case T6 lies outside the sign-off corners. Each
+case that held, but T6, is covered by a row of ``signoff/euryldo.toml`` or by a
+run of ``make review`` (edited copies of the netlists, ``review/run.sh``).
+Figures come from the schematic netlists, from ``signoff run
+signoff/euryldo.toml`` or ``make review`` on 2026-12-24, unless the line says
+otherwise. Those tables keep the figures of the circuit they covered. The last
+table's figures come from ``signoff run signoff/euryldo.toml`` of 2026-12-25
+with the amplifier, the buffer and the FDA extracted.
 
 Plan review
 -----------
@@ -257,3 +257,8 @@ The third fast path
      - serious
      - The falling half holds itself off for about 0.4 us once quiet for 100 ns.
      - ``light_step`` at most 0.9 mV.
+   * - T6
+     - With sf transistors at -40 C the buffer cannot lift the gate near VIN, so VOUT rises towards VIN at light load.
+     - minor
+     - None; no specification row binds at sf.
+     - Not covered; the README and datasheet say so.

@@ -1,6 +1,6 @@
 # euryldo
 
-euryldo is a capacitor-less low-dropout regulator for a microcontroller's 1.4 V core rail in SKY130 (sky130A). It takes 1.7 to 1.95 V and delivers 0 to 20 mA into a load with 100 pF beside it, with no capacitor of its own on the output. It ports the fast-detector-amplifier (FDA) LDO of "Full on-chip low dropout voltage regulator with an enhanced transient response for low power systems" (Ameziane et al., sections 2.1 to 2.3). A capacitor C_f (C1 in the schematic) senses the output's fall, and the FDA pulls the pass gate and the amplifier's output down while the output falls, and pushes them up while it rises, before the slow loop can follow. The circuit is stable at every corner and load, regulates everywhere and meets its supply rejection. The load-step figures are still open (see the datasheet). The amplifier, the buffer and the FDA are drawn in Magic, and every row is judged with them extracted.
+euryldo is a capacitor-less low-dropout regulator for a microcontroller's 1.4 V core rail in SKY130 (sky130A). It takes 1.7 to 1.95 V and delivers 0 to 20 mA into a load with 100 pF beside it, with no capacitor of its own on the output. It ports the fast-detector-amplifier (FDA) LDO of "Full on-chip low dropout voltage regulator with an enhanced transient response for low power systems" (Ameziane et al., sections 2.1 to 2.3). A capacitor C_f (C1 in the schematic) senses the output's fall, and the FDA pulls the pass gate and the amplifier's output down while the output falls, and pushes them up while it rises, before the slow loop can follow. The circuit is stable at every corner and load, meets its supply rejection and regulates at the four sign-off corners. With sf transistors at -40 C it does not regulate at light load, where VOUT rises towards VIN. The load-step figures are still open (see the datasheet). The amplifier, the buffer and the FDA are drawn in Magic, and every row is judged with them extracted.
 
 ```
  VIN ──┬──────────────┬───────────────┬─────────────────────┐

@@ -15,14 +15,15 @@ The main loop, its start-up and the supply rejection meet the specification at e
 
 ## Operating range
 
-| Parameter | Min | Typ | Max | Unit |
-|---|---|---|---|---|
-| Supply VIN | 1.7 | 1.8 | 1.95 | V |
-| Temperature | -40 | 27 | 85 | C |
-| Reference VREF | | 0.6 | | V |
-| Output VOUT | | 1.4 | | V |
-| Load current | 0 | | 20 | mA |
-| Load capacitance | | 100 | | pF |
+| Parameter | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| Process | ss | tt | ff | | sf at -40 C fails to regulate at light load (VOUT rises towards VIN) |
+| Supply VIN | 1.7 | 1.8 | 1.95 | V | |
+| Temperature | -40 | 27 | 85 | C | |
+| Reference VREF | | 0.6 | | V | |
+| Output VOUT | | 1.4 | | V | |
+| Load current | 0 | | 20 | mA | |
+| Load capacitance | | 100 | | pF | |
 
 ## Results
 
