@@ -30,7 +30,7 @@ T {C2 is 19 x 19, so the rising half fires earlier in a\nrelease. From 21 x 21 u
 T {late hold-off} 4450 -800 0 0 0.4 0.4 {}
 T {Every falling event sets HS. Once HF has\nrecovered past HB's threshold, about 100 ns\nafter the last firing, Mkp passes HS to KS\nand Mko takes Mo's current off PO until Mkd\nhas drained HS, about 0.4 us later.} 4450 120 0 0 0.2 0.2 {}
 T {Refires during a load ramp come within\n70 ns, while HF is still low. Later ones\nfought a main loop that was turning the\narray off at a light load, and ran on as\na relaxation cycle.} 4450 280 0 0 0.2 0.2 {}
-T {Weak, so HB is up before\nHS is in an event.} 4770 -640 0 0 0.2 0.2 {}
+T {Weak, so HB turns Mkp off\nbefore HS rises in an event.} 4770 -640 0 0 0.2 0.2 {}
 N 120 -550 120 -580 {lab=VIN}
 N 80 -550 60 -550 {lab=B}
 N 60 -550 60 -500 {lab=B}

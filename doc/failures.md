@@ -776,3 +776,17 @@ The start is within the start-up row's 50 us, but the ring is a failure of
 its own and stays open. The rising half has no way to tell this slow, ringing
 rise from a release, the same weakness as the start-up stall of attempt 10 of
 the third fast path. No fix was tried in this work.
+
+## No regulation at light load with sf transistors at -40 C
+
+With sf transistors (typical passives) at -40 C, scratch runs with the core
+extracted (a DC sweep of the load and a start-up with a 10 us ramp) left
+VOUT near VIN at light load, and the start-up never entered the 1.358 to
+1.442 V window. Cause: with the amplifier's output at VIN the follower is
+off, and the buffer's shunt, at the level shift's own Vsg, sinks about as
+much current as the PBIAS pull-ups supply. The buffer then cannot lift the
+gate near VIN, and the 6 mm array still passes milliamperes. No fix: no row
+of the specification binds at sf, so the circuit is unchanged, and the
+README and the datasheet's operating range say that it regulates at the
+four sign-off corners only (design review, case T6). CI does not repeat
+these runs, and they were not repeated for this note.
