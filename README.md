@@ -20,7 +20,7 @@ euryldo is a capacitor-less low-dropout regulator for a microcontroller's 1.4 V 
 
 ## Results
 
-`doc/datasheet.md` holds every row at each corner, with the run behind each figure, the main curves and the real-number model's results. In short, from the `signoff run signoff/euryldo.toml` of a clean-clone CI run of 2026-12-25 with the amplifier, the buffer and the FDA extracted: the loop is stable at every corner and load (61.9 deg worst), VOUT stays within 1.378 to 1.419 V over 30 mismatch samples, the PSRR at 10 kHz is at least 42.4 dB, the regulator starts within 31.7 us and draws 43.6 uA at no load. A load brought from 0 to 0.2, 0.5 or 1 mA and held settles within 0.9 mV of 1.4 V at every corner, although its one dip reaches 109 to 260 mV. The 0 to 20 mA step reads 133 to 168 mV of undershoot against 150 (missed at ss_cold by 0.4 mV and at ff_hot), and four more rows miss after three or more recorded attempts each (`doc/failures.md`): the release overshoot (141 to 184 mV against 150), the release settling (3.25 to 3.83 us against 2.5), the burst after the first dip at ff_hot (127 mV against 40), and the line step at no load (167 to 178 mV against 150). The model's undershoot agrees with the transistors' within 0.05 to 6.7% at every corner, against a limit of 15%.
+`doc/datasheet.md` holds every row at each corner, with the run behind each figure, the main curves and the real-number model's results. In short, from the `signoff run signoff/euryldo.toml` of a clean-clone CI run of 2026-12-25 with the amplifier, the buffer and the FDA extracted: the loop is stable at every corner and load (61.9 deg worst), VOUT stays within 1.378 to 1.419 V over 30 mismatch samples, the PSRR at 10 kHz is at least 42.4 dB, the regulator starts within 31.7 us and draws 43.6 uA at no load. A load brought from 0 to 0.2, 0.5 or 1 mA and held settles within 0.9 mV of 1.4 V at every corner, although its one dip reaches 109 to 260 mV. The 0 to 20 mA step reads 133 to 168 mV of undershoot against 150 (missed at ss_cold by 0.4 mV and at ff_hot). These figures hold for a 500 ns edge. A slower edge dips deeper, because the late hold-off holds the falling half off once its events come more than about 100 ns apart. With a 5 us edge the 0 to 20 mA step dips more than 150 mV at tt and ff_hot (scratch copies of `load_step`, core extracted). Four more rows miss after three or more recorded attempts each (`doc/failures.md`): the release overshoot (141 to 184 mV against 150), the release settling (3.25 to 3.83 us against 2.5), the burst after the first dip at ff_hot (127 mV against 40), and the line step at no load (167 to 178 mV against 150). The model's undershoot agrees with the transistors' within 0.05 to 6.7% at every corner, against a limit of 15%.
 
 ## Layout
 
@@ -59,7 +59,7 @@ The circuit departs from the plan in these places, each with its runs in `doc/fa
 - The FDA's senses are not the plan's 1 kohm common gate. Each sense couples its own capacitor onto the gate of a biased transistor, and the droop senses' PMOS is referred to VIN. A 4 uA common gate (8.7 kohm) delayed the FDA by about 20 ns, and a regulated one rang.
 - N1 rests near VSS (0.02 to 0.05 V) behind its cascodes, 0.5 to 0.7 V below the onset of one sink unit, rather than a quarter volt below it at a replica's level. The cascodes keep N1 small enough that it reaches the sinks' threshold a few ns into an event, and nothing rests on the sinks.
 - The hold-offs last about 170 ns after a falling event and about 50 ns after a rising one, against about 100 ns each in the plan.
-- The falling half also holds itself off for about 0.4 us once it has been quiet for about 100 ns. The plan has no such hold. Without it a light load step (0.2 to 2 mA) set off a lasting relaxation cycle or a long burst (`light_step` and scratch copies of it, schematic and core extracted, `doc/failures.md`), because an event lifts the array several times over such a load and the falling half then fires again each time the gate recovers.
+- The falling half also holds itself off for about 0.4 us once it has been quiet for about 100 ns. The plan has no such hold. Without it a light load step (0.2 to 2 mA) set off a lasting relaxation cycle or a long burst (`light_step` and scratch copies of it, schematic and core extracted, `doc/failures.md`), because an event lifts the array several times over such a load and the falling half then fires again each time the gate recovers. It also deepens the dip of light steps and of slow load edges.
 - The release sink is ten times a diode on the rising half's mirror, not sized for 20 mA over 100 ns. On a release the array runs ahead of the load by only about 20 pC, so a larger sink only flattens the rise that the rising half needs to fire.
 
 ## Using it
