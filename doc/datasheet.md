@@ -58,7 +58,7 @@ Every figure in the four corner columns comes from the `signoff run signoff/eury
 | stretch: undershoot (mV) | at most 100 | 133.3 | 150.4 | 148.4 | 167.7 | missed |
 | stretch: PSRR at 1 MHz (dB) | at least 10 | 7.2 | 6.8 | 5.6 | 7.6 | missed |
 
-The mismatch rows give the range over 30 fixed-seed samples. The phase margin is the lower of two breaks, at FB and at the pass gate. The burst, release settling, line step, light step, release overshoot, ringing, the VREF-low start-up, the FDA rows and the model's Gm are rows of the project's own. Each missed row had three or more recorded attempts (`doc/failures.md`), and `signoff/pending` gives each one's reason. The two undershoot rows come from the load step. These figures hold for a 500 ns edge. A slower edge dips deeper, because the late hold-off holds the falling half off once its events come more than about 100 ns apart. With a 5 us edge the 0 to 20 mA step dips more than 150 mV at tt and ff_hot. It dips 257.7 mV at tt and 290.3 mV at ff_hot (scratch copies of `load_step` with the rise stretched to 5 us, core extracted, one run at each corner, 2026-12-25). The load step also prints the time until the array carries 1 mA: 29.1, 32.0, 30.6 and 27.6 ns at the four corners, against the plan's budget of 20 ns at tt and 24 ns at the slowest corner. The light step also prints the lowest VOUT within 10 us of its edge, which no row judges. For 0.2, 0.5 and 1 mA it lies 155, 213 and 237 mV under 1.4 V at tt, 129, 158 and 109 mV at ss_cold, 155, 223 and 260 mV at ss_hot and 147, 224 and 256 mV at ff_hot, deeper than the 0 to 20 mA step's first dip. That dip follows a single event of the falling half, after which the follower stays cut off while VOUT falls back (`doc/failures.md`, "Relaxation cycle at a light load"), and it is still open.
+The mismatch rows give the range over 30 fixed-seed samples. The phase margin is the lower of two breaks, at FB and at the pass gate. The burst, release settling, line step, light step, release overshoot, ringing, the VREF-low start-up, the FDA rows and the model's Gm are rows of the project's own. Each missed row had three or more recorded attempts (`doc/failures.md`), and `signoff/pending` gives each one's reason. The two undershoot rows come from the load step. These figures hold for a 500 ns edge. A slower edge dips deeper, because the late hold-off holds the falling half off once its events come more than about 100 ns apart. With a 5 us edge the 0 to 20 mA step dips more than 150 mV at tt and ff_hot (257.7 and 290.3 mV, scratch copies of `load_step` with the rise stretched to 5 us, core extracted, one run at each corner, 2026-12-25, `doc/failures.md`). The load step also prints the time until the array carries 1 mA: 29.1, 32.0, 30.6 and 27.6 ns at the four corners, against the plan's budget of 20 ns at tt and 24 ns at the slowest corner. The light step also prints the lowest VOUT within 10 us of its edge, which no row judges. For 0.2, 0.5 and 1 mA it lies 155, 213 and 237 mV under 1.4 V at tt, 129, 158 and 109 mV at ss_cold, 155, 223 and 260 mV at ss_hot and 147, 224 and 256 mV at ff_hot, deeper than the 0 to 20 mA step's first dip. That dip follows a single event of the falling half, after which the follower stays cut off while VOUT falls back (`doc/failures.md`, "Relaxation cycle at a light load"), and it is still open.
 
 Each drawn block also has a row of its own, judged on its extracted layout in its own configuration (`signoff run signoff/euryldo_{ea,buf,fda}.toml`). `doc/crossings.md` holds short benches at three corner crossings that CI leaves out (`make crossings`). Those were last run on 2026-12-24, before the FDA's third fast path, and were not repeated on this circuit.
 

@@ -790,3 +790,18 @@ of the specification binds at sf, so the circuit is unchanged, and the
 README and the datasheet's operating range say that it regulates at the
 four sign-off corners only (design review, case T6). CI does not repeat
 these runs, and they were not repeated for this note.
+
+## Slow load edge dips deeper under the late hold-off
+
+Scratch copies of `load_step` with the 0 to 20 mA rise stretched from 500 ns
+to 5 us (core extracted, one run at each corner, 2026-12-25) dip 257.7 mV at
+tt and 290.3 mV at ff_hot, far under the 500 ns edge's 133 and 168 mV.
+Cause: on a slow edge the falling half's events come more than about 100 ns
+apart, so the late hold-off (see "Relaxation cycle at a light load") holds
+the falling half off for about 0.4 us while the load keeps rising, and only
+the slow loop answers. On the 500 ns edge the events come close enough that
+the hold never starts. The runs with the hold taken out (Mko's gate tied to
+VSS) that show this were not repeated for this note. No fix: the
+specification's undershoot row names a 500 ns edge, so the circuit is
+unchanged, and the README and the datasheet say that the undershoot figures
+hold for a 500 ns edge only.
